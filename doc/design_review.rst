@@ -1,0 +1,134 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reading and hand calculation against the
+kit's corner files. Each finding below is a failing case with its fix, or the reason there is none,
+and the bench or run that covers it. No limit was eased. A second review of the plan added the
+cases R2.1 to R2.4. The "status" column says what the first-cut transistor benches have shown so
+far; the README's results table gives the figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - ENC at ff_hot. The best-case passives cut the peaking time to 0.81 us and 85 C cuts the
+       input's gm/Id. The first budget also left out the strip's series resistance, the shaper
+       amplifier, the hold's kT/C, the baseline, the comparator and the rundown's shot noise, so the
+       whole channel came to 210 to 245 e- against 200.
+     - blocks enc
+     - ENC is taken as the whole channel's noise: .noise of HOLD - VBL in track mode, plus the
+       comparator's input noise over its bandwidth and the rundown's shot noise over the pedestal.
+       Hold 40 pF with a 1:1 rundown mirror, 100 pF on VBL, CSA current about 280 uA.
+     - enc bench at every corner, printing each contribution
+   * - 2
+     - Pileup at ss_cold. An 800 ns clamp through 5 kohm with a class-A buffer leaves 23 to 110 mV
+       on Cd after a 240 fC hit, and its CR-RC tail puts a 3.6 fC hit 1.2 to 5.6 LSB off.
+     - blocks pileup
+     - The clamp ties the Cd-R1 node to the shaper amplifier's output through 1 kohm or less;
+       class-AB outputs; an 8-bit clamp width with a 1.6 us default.
+     - pileup bench at every corner in both polarities, printing the voltage left on Cd
+   * - 3
+     - A polarity change, power-up or overflow leaves Cd 0.6 V from its new level and the CSA input
+       floating until the first idle reset; a hole hit 2 us after a polarity change read about
+       90 LSB off.
+     - blocks main rows
+     - A long reset (RST 100 ns, CLAMP 4 us, BUSY high) while and after rst_n, after a change of
+       POL or TEST, and after an overflow.
+     - channel bench (supply ramp, polarity change between its hits)
+   * - 4
+     - A buffer with one input pair clips at mid-supply at 1.08 V, where its input must pass;
+       240 fC read 165 to 200.
+     - blocks INL
+     - The buffer has both input pairs always on. Only the stages whose input sits at VBL select
+       their pair by POLQ.
+     - transfer bench at ss_cold, inl_holes bench
+   * - 5
+     - The idle timer counted from the last reset and fired inside conversions; a hit during the
+       clamp after RST was ignored and left up to 0.3 V on the CSA.
+     - blocks the rate
+     - The idle timer restarts on each accepted trigger and at the end of BUSY, never fires while
+       BUSY and loses a tie to a trigger. Triggers while BUSY are latched, set PILE, and repeat RST
+       and CLAMP when they came after RST.
+     - controller scratch bench; logic bench (pending)
+   * - 6
+     - R2/R1 = 2.70 and 60 dB of CSA gain put the 48 fC code 1.05 LSB low before trim.
+     - costs margin
+     - R2 = 27.2 kohm (e times R1); a CSA gain target of 70 dB over its output range.
+     - channel bench; stability bench prints the CSA's open-loop gain
+   * - 7
+     - IRUN through a 1 Mohm bench source loses 7 to 10 % of the rundown current, and 240 fC
+       saturates at every corner.
+     - blocks main rows
+     - Bench current references are current sources with 1 Gohm in parallel.
+     - every whole-channel bench
+   * - 8
+     - VINJ through 1 Mohm and 10 pF sags 5 mV per injection, about -1 LSB for holes.
+     - costs margin
+     - 20 pF of cmim on VINJ on chip, a 1 kohm tester source in the benches, Cinj sized with its
+       perimeter term.
+     - testmode bench
+   * - 9
+     - TRIM reached the DAC at once while POL waited for a reset, so a conversion could use the
+       other polarity's trim code (about 6 LSB).
+     - costs margin
+     - trimq is latched together with polq inside a reset.
+     - controller scratch bench; logic bench (pending)
+   * - 10
+     - A comparator already past its threshold when the rundown starts gives no change and code
+       255, which sends a per-chip trim search the wrong way.
+     - blocks pedestal
+     - Code 0 with UNF; the trim search reads UNF as too low.
+     - pedestal bench
+   * - 11
+     - A TEST change waited up to 20 us for the idle reset and moved the injection plate outside a
+       reset.
+     - costs margin
+     - A TEST change forces the long reset.
+     - testmode bench (enters test mode)
+   * - 12
+     - The first bench table left out the planted faults and the CSA's own configuration, about
+       220 CPU-minutes.
+     - costs margin
+     - INL with electrons and the model share the transfer bench; faults aim at short benches;
+       the CI time is measured and printed.
+     - CI log
+   * - 13
+     - A 60 dB range up to 0.75 V is beyond a folded cascode at 1.08 V.
+     - minor
+     - The CSA's range is given as 0.30 V to VDD - 0.40 V.
+     - stability bench at ss_cold
+   * - R2.1
+     - After a polarity change RST ends before VST has moved (29 kohm and 20 pF, tau 0.58 us), so a
+       first 240 fC hit clips near 120 fC.
+     - blocks main rows
+     - During every long reset the controller raises PRECH, which switches a 12 kohm divider onto
+       both reference strings; VST then settles with a tau near 60 ns.
+     - channel bench prints VST at its hole hit
+   * - R2.2
+     - The long reset ends while VBL (27 kohm, 100 pF, tau 2.7 us) is still tens of millivolts from
+       its new level; the shaper differentiates the drift, about 12 LSB.
+     - blocks main rows
+     - The same precharge divider drives VBL for the whole 4 us clamp of a long reset (tau near
+       0.4 us through its mux).
+     - channel bench sends its hole hit as BUSY falls and prints how far VBL still is from its end
+       value
+   * - R2.3
+     - Noise that the clamp samples onto Cd at release is missing from the ENC figure; it exceeds
+       200 e- for hits in the first microsecond after BUSY falls.
+     - blocks enc
+     - BUSY stays high for 3 us after the clamp falls, so the sampled term has decayed to about
+       a fifth before a hit is accepted; the enc bench adds the remaining term from a clamped
+       .noise run.
+     - enc bench prints the clamp term
+   * - R2.4
+     - The enc and stability benches ran one polarity, while the polarities use different levels,
+       input pairs and mirrors.
+     - blocks enc and stability
+     - Both benches run both polarities and report the worse figure in each row.
+     - enc and stability benches

@@ -1,0 +1,306 @@
+// Channel controller
+
+`timescale 1ns/1ps
+
+module channel_ctrl (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       trig,
+    input  logic       pol,
+    input  logic       test,
+    input  logic [4:0] trim,
+    input  logic       cmp,
+    input  logic [7:0] nhold,
+    input  logic [3:0] rdly,
+    input  logic [3:0] rwid,
+    input  logic [7:0] cwid,
+    output logic       track,
+    output logic       run,
+    output logic       rst,
+    output logic       clamp,
+    output logic       inj,
+    output logic       polq,
+    output logic       prech,
+    output logic [4:0] trimq,
+    output logic [7:0] code,
+    output logic       valid,
+    output logic       busy,
+    output logic       ovf,
+    output logic       unf,
+    output logic       pile
+);
+
+    localparam int SETTLE      = 300;
+    localparam int IDLE_WAIT   = 2000;
+    localparam int LONG_RESET  = 10;
+    localparam int LONG_CLAMP  = 400;
+
+    typedef enum logic [2:0] {
+        IDLE, HOLD, RUNDOWN, DELAY, RESET, SETTLING
+    } state_t;
+
+    state_t      state, state_d;
+    logic [8:0]  count, count_d;
+    logic [10:0] idle_count, idle_count_d;
+    logic        long_reset, long_reset_d;
+    logic        mode, mode_d;
+    logic        stepped, stepped_d;
+    logic        cmp_start, cmp_start_d;
+    logic        pile_pending, pile_pending_d;
+
+    logic [2:0]  trig_sync;
+    logic [1:0]  cmp_sync, pol_sync, test_sync;
+
+    logic        track_d, run_d, rst_d, clamp_d, inj_d, polq_d, prech_d;
+    logic [4:0]  trimq_d;
+    logic [7:0]  code_d;
+    logic        valid_d, busy_d, ovf_d, unf_d, pile_d;
+
+    logic        trig_rise, cmp_now, pol_now, test_now, changed;
+    logic        accept, start_reset, stop;
+    logic [9:0]  count_next;
+    logic [8:0]  count_step;
+    logic [7:0]  count_code;
+    logic [8:0]  rst_len, clamp_len, reset_len, rst_len_d, clamp_len_d;
+
+    // Synchronise the asynchronous inputs
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            trig_sync <= '0;
+            cmp_sync  <= '0;
+            pol_sync  <= '0;
+            test_sync <= '0;
+        end else begin
+            trig_sync <= {trig_sync[1:0], trig};
+            cmp_sync  <= {cmp_sync[0], cmp};
+            pol_sync  <= {pol_sync[0], pol};
+            test_sync <= {test_sync[0], test};
+        end
+    end
+
+    assign trig_rise = trig_sync[1] & ~trig_sync[2];
+    assign cmp_now   = cmp_sync[1];
+    assign pol_now   = pol_sync[1];
+    assign test_now  = test_sync[1];
+    assign changed   = (pol_now != polq) || (test_now != mode);
+
+    // Select reset and clamp widths
+    assign rst_len     = long_reset ? 9'(LONG_RESET) : {5'd0, rwid};
+    assign clamp_len   = long_reset ? 9'(LONG_CLAMP) : {1'b0, cwid};
+    assign reset_len   = (rst_len > clamp_len) ? rst_len : clamp_len;
+    assign rst_len_d   = long_reset_d ? 9'(LONG_RESET) : {5'd0, rwid};
+    assign clamp_len_d = long_reset_d ? 9'(LONG_CLAMP) : {1'b0, cwid};
+
+    assign count_next = {1'b0, count} + 10'd1;
+    assign count_step = count_next[8:0];
+    assign count_code = count[7:0];
+
+    // Sequence the conversion and the resets
+    always_comb begin
+        state_d      = state;
+        count_d      = count_step;
+        long_reset_d = long_reset;
+        cmp_start_d  = cmp_start;
+        accept       = 1'b0;
+        start_reset  = 1'b0;
+        stop         = 1'b0;
+        ovf_d        = ovf;
+        unf_d        = unf;
+        code_d       = code;
+
+        case (state)
+            IDLE: begin
+                count_d = '0;
+                if (changed) begin
+                    start_reset  = 1'b1;
+                    long_reset_d = 1'b1;
+                end else if (trig_rise) begin
+                    accept  = 1'b1;
+                    state_d = HOLD;
+                end else if (idle_count == 11'(IDLE_WAIT - 1)) begin
+                    start_reset  = 1'b1;
+                    long_reset_d = 1'b0;
+                end
+            end
+
+            HOLD: begin
+                if (count_next >= {2'd0, nhold}) begin
+                    state_d     = RUNDOWN;
+                    count_d     = '0;
+                    cmp_start_d = cmp_now;
+                end
+            end
+
+            RUNDOWN: begin
+                if (count == 9'd0 && (cmp_start ^ polq)) begin
+                    stop  = 1'b1;
+                    unf_d = 1'b1;
+                    ovf_d = 1'b0;
+                end else if (cmp_now != cmp_start) begin
+                    stop  = 1'b1;
+                    unf_d = 1'b0;
+                    ovf_d = 1'b0;
+                end else if (count == 9'd255) begin
+                    stop  = 1'b1;
+                    unf_d = 1'b0;
+                    ovf_d = 1'b1;
+                end
+                if (stop) begin
+                    code_d  = count_code;
+                    state_d = DELAY;
+                    count_d = '0;
+                end
+            end
+
+            DELAY: begin
+                if (count_next >= {6'd0, rdly}) begin
+                    start_reset  = 1'b1;
+                    long_reset_d = changed || ovf;
+                end
+            end
+
+            // Restart the reset on a hit that arrives after rst fell
+            RESET: begin
+                if (trig_rise && !rst) begin
+                    start_reset  = 1'b1;
+                    long_reset_d = long_reset || changed;
+                end else if (count_next >= {1'b0, reset_len}) begin
+                    state_d = SETTLING;
+                    count_d = '0;
+                end
+            end
+
+            SETTLING: begin
+                if (trig_rise) begin
+                    start_reset  = 1'b1;
+                    long_reset_d = changed;
+                end else if (count_next >= 10'(SETTLE)) begin
+                    if (changed) begin
+                        start_reset  = 1'b1;
+                        long_reset_d = 1'b1;
+                    end else begin
+                        state_d = IDLE;
+                        count_d = '0;
+                    end
+                end
+            end
+
+            default: begin
+                start_reset  = 1'b1;
+                long_reset_d = 1'b1;
+            end
+        endcase
+
+        if (start_reset) begin
+            state_d = RESET;
+            count_d = '0;
+        end
+    end
+
+    // Run the idle timer only between busy periods
+    assign idle_count_d = (state == IDLE && state_d == IDLE) ? idle_count + 11'd1 : '0;
+
+    // Latch triggers that were not converted
+    always_comb begin
+        pile_d         = pile;
+        pile_pending_d = pile_pending | (trig_rise & ~accept);
+        if (stop) begin
+            pile_d         = pile_pending_d;
+            pile_pending_d = 1'b0;
+        end
+    end
+
+    // Decode the analog controls from the next state
+    // Track rises again with the clamp, not with the end of busy, so the hold
+    // follows the shaper back to its baseline during the clamp.
+    always_comb begin
+        busy_d  = state_d != IDLE;
+        run_d   = state_d == RUNDOWN;
+        track_d = !(state_d == RUNDOWN || state_d == DELAY);
+        rst_d   = state_d == RESET && (count_d == 9'd0 || count_d < rst_len_d);
+        clamp_d = state_d == RESET && (count_d == 9'd0 || count_d < clamp_len_d);
+        prech_d = state_d == RESET && long_reset_d;
+        valid_d = stop;
+    end
+
+    // Take polarity and mode only inside a long reset
+    // They are loaded on edges where rst is high before and after, so POLQ
+    // never moves while the amplifier is free. In a short reset they cannot
+    // differ from pol and test because a difference makes the reset long.
+    always_comb begin
+        polq_d  = polq;
+        mode_d  = mode;
+        trimq_d = trimq;
+        if (rst && rst_d && long_reset_d) begin
+            polq_d = pol_now;
+            mode_d = test_now;
+        end
+        if (rst_d)
+            trimq_d = trim;
+    end
+
+    // Step the injection plate on an accepted trigger in test mode
+    // The plate returns on the first edge after rst rose, so rwid of 2 or
+    // more keeps the return inside the reset. Outside test mode inj stays low
+    // for both polarities, which keeps the injection switches off.
+    always_comb begin
+        stepped_d = stepped;
+        if (rst)
+            stepped_d = 1'b0;
+        else if (accept)
+            stepped_d = mode;
+        inj_d = mode_d & ~(polq_d ^ stepped_d);
+    end
+
+    // Register state and outputs
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state        <= RESET;
+            count        <= '0;
+            idle_count   <= '0;
+            long_reset   <= 1'b1;
+            mode         <= 1'b0;
+            stepped      <= 1'b0;
+            cmp_start    <= 1'b0;
+            pile_pending <= 1'b0;
+            track        <= 1'b1;
+            run          <= 1'b0;
+            rst          <= 1'b1;
+            clamp        <= 1'b1;
+            inj          <= 1'b0;
+            polq         <= 1'b0;
+            prech        <= 1'b1;
+            trimq        <= '0;
+            code         <= '0;
+            valid        <= 1'b0;
+            busy         <= 1'b1;
+            ovf          <= 1'b0;
+            unf          <= 1'b0;
+            pile         <= 1'b0;
+        end else begin
+            state        <= state_d;
+            count        <= count_d;
+            idle_count   <= idle_count_d;
+            long_reset   <= long_reset_d;
+            mode         <= mode_d;
+            stepped      <= stepped_d;
+            cmp_start    <= cmp_start_d;
+            pile_pending <= pile_pending_d;
+            track        <= track_d;
+            run          <= run_d;
+            rst          <= rst_d;
+            clamp        <= clamp_d;
+            inj          <= inj_d;
+            polq         <= polq_d;
+            prech        <= prech_d;
+            trimq        <= trimq_d;
+            code         <= code_d;
+            valid        <= valid_d;
+            busy         <= busy_d;
+            ovf          <= ovf_d;
+            unf          <= unf_d;
+            pile         <= pile_d;
+        end
+    end
+
+endmodule

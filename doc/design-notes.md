@@ -1,0 +1,39 @@
+# Design notes
+
+Each entry is a failure met while building the channel, with its cause and the fix. Figures come from schematic simulations at the corner named.
+
+## Charge-sensitive amplifier
+
+- **Cascode gate collapsed.** The first PMOS cascode bias used a 1u/6u diode, which cannot carry 10 uA, so PCAS fell to 0.06 V and the cascode acted as a switch (open-loop gain 48 dB at tt). A 2u/2u diode holds the fold node near VDD - 0.3 V.
+- **Output sink in triode at the reset level.** During reset the output equals the input's Vgs, 0.19 V at ff_hot. A 2u/2u sink at 30 uA needed 0.23 V. The sink is now cascoded, with 8u/2u units near weak inversion (Vdsat about 0.13 V).
+- **Fold-node resistance set by the input array.** The 16 input devices (L = 0.18 to 0.35 um) have 12 uS each of output conductance from drain-induced barrier lowering, so the fold node was 4 kohm and the gain stayed at 63 to 66 dB whatever their length. An NMOS cascode above the array now holds the array's drains near its own Vgs. Its gate comes from a replica stack, so it tracks the corners. It also takes the Miller capacitance off IN. Gain is now 66 to 69 dB over the corners.
+- **Dummy switch leaked through its gate.** A half-size dummy beside S1 held its gate at VDD with its channel on IN. At ff_hot, tunnelling through that 1 um2 of thin oxide put 1.8 nA onto IN, 18 times the strip leakage, and the output drooped 2.2 mV/us. The dummy is gone. S1 is now short (L = 0.18 um), so its channel charge moves the start level by only 4 to 9 mV, which the swing allows.
+- **Reset loop near instability.** In reset, S1 closes the loop straight onto the 10 pF strip. The series capacitance of output and input with S1's resistance, plus the fold-node pole, left 27 to 39 degrees of phase margin. A shorter, wider S1 (R times charge scales with L squared) helped. So did 40 uA in the output branch and a smaller output cascode, which raise the fold-node pole. The reset loop now has 50 to 58 degrees and amplifying mode 73 to 82.
+
+## Shaper
+
+- **Summing stage with mirrors at top and bottom.** The floating-source current was undefined (2 to 47 uA). Fixed top sources with a bottom mirror fixed it.
+- **Polarity-switched sources sharing one switch node** leaked between branches and gave a 4.7 mV offset. Each branch now has its own switch.
+- **Floating-source current was a small difference** (9 - 6 uA) and starved at ss_cold. It now has at least 5 uA of margin.
+- **Cascode-gate generator dropped too much at ff_hot**, pushing the cascodes into triode (OTA gain 40 dB). A shorter triode device and a smaller output W/L fixed it.
+- **Clamped loop with 100 pF of Cd** had 29 to 41 degrees of phase margin. Cascode compensation in the buffer and a 560 ohm resistor in the Cd tie fixed it.
+- **Summing OTA with cascode compensation** let cascode noise reach the output and was slew-limited (peak gain 0.955). Mirror-loaded pairs with Miller compensation replaced it.
+- **Undecoupled bias lines** added about 80 uV of high-frequency noise. Each line now has 2 pF.
+- **Oversized Cd tie switch** (80/160 um) injected about 400 fC onto Cd at release. A 50/100 um gate with 560 ohm in series replaced it.
+
+## Comparator and trim DAC
+
+- **PMOS input pair at VLO.** A PMOS pair needs 0.64 to 0.72 V of source-gate voltage, which leaves no tail headroom at 1.08 V. One low-Vgs NMOS pair in weak inversion serves both baselines, so POLQ is unused in the comparator.
+- **PMOS diode loads with the NMOS pair at VHI** left the load node at 0.39 V at ss_cold, below the pair's source. A folded cascode into NMOS diodes fixed it.
+- **Tail and source mirrors off by up to 20 %** through drain-induced barrier lowering. Unit devices of L = 8 um fixed it.
+- **Trim currents floating.** TRIMP and TRIMN first went nowhere inside the cell. They are now the folding nodes themselves.
+
+## Controller and co-simulation
+
+- **Clock counted twice.** An adc_bridge with in_low below in_high gives an unknown state between them, and 0 to X to 1 is two rising edges in Verilog. The bridges now have one threshold at VDDD/2.
+- **Bits above 31 lost.** The Icarus shim carries at most 32 bits a port. The wrapper splits the inputs into din[10:0] and cfg[23:0].
+
+## Simulation
+
+- **Whole-channel transients too slow.** With XSPICE devices present, ngspice lowers trtol to 1. One channel bench needed over 30 minutes for 30 us. Setting xtrtol = 7, trapezoidal integration, reltol = 1e-3 and the KLU solver brought 4 us from 296 s to 82 s. KLU stays out of .noise decks, where it is known to break.
+- **Parameter names that ngspice reads as functions.** `ln` (natural log) and `sgn` as .param names give expression errors or silent zeros. They are renamed.
