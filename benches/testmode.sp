@@ -6,7 +6,7 @@ Test mode: 48 fC injected against 48 fC external, electrons
 
 * the injection converts first; TEST falls inside it, so its reset is the long one
 .param qin=48f trim_e=19
-.param t_inj=9.2u t_test=9.6u t_ext=17.5u
+.param t_inj=9.2u t_test=9.6u t_ext=18u
 
 VVINJ VINJS 0 0.24
 IHITE STRIP 0 PULSE(0 {qin/20n} {t_ext} 1n 1n 19n 1)
@@ -22,15 +22,18 @@ VTR0 TR0S 0 {vlogic*bit(trim_e, 0)}
 
 .control
 save v(codev) v(valid) v(busy) v(vinj)
-tran 2n 18.8u 0 2n
+tran 2n 19.8u 0 2n
 meas tran code_inj find v(codev) when v(valid)=0.6 fall=1
 meas tran code_ext find v(codev) when v(valid)=0.6 fall=2
 let testmode_error_lsb = abs(code_inj - code_ext)
+meas tran busy_end when v(busy)=0.6 fall=2
+let busy_end_us = busy_end*1e6
 meas tran vinj_min min v(vinj) from=9u to=11u
 let vinj_sag_mv = (0.24 - vinj_min)*1000
 echo "code_inj = $&code_inj"
 echo "code_ext = $&code_ext"
 echo "testmode_error_lsb = $&testmode_error_lsb"
 echo "vinj_sag_mv = $&vinj_sag_mv"
+echo "busy_end_us = $&busy_end_us"
 .endc
 .end
