@@ -40,10 +40,14 @@ meas tran h_big find v(codev) when v(valid)=0.6 fall=5
 meas tran h_late find v(codev) when v(valid)=0.6 fall=6
 let pileup_error_lsb = max(abs(e_late - e_iso), abs(h_late - h_iso))
 
-* voltage left on Cd, node X against the amplifier output, as each clamp after a 240 fC hit opens
+* voltage left on Cd, node X against the amplifier output, 10 ns before each clamp after a 240 fC hit opens
 let cd_left = v(xch.xshp.x) - v(xch.shout)
-meas tran cd_left_e find cd_left when v(xch.clamp)=0.6 fall=3
-meas tran cd_left_h find cd_left when v(xch.clamp)=0.6 fall=6
+meas tran rel_e when v(xch.clamp)=0.6 fall=3
+meas tran rel_h when v(xch.clamp)=0.6 fall=6
+let pre_e = rel_e - 10n
+let pre_h = rel_h - 10n
+meas tran cd_left_e find cd_left at=$&pre_e
+meas tran cd_left_h find cd_left at=$&pre_h
 let cd_left_e_mv = cd_left_e*1000
 let cd_left_h_mv = cd_left_h*1000
 

@@ -99,7 +99,7 @@ XMP_CF OUT CLAMPB SUM VDD sg13_lv_pmos w=10u l=0.5u ad=3.4p as=3.4p pd=21u ps=21
 * below the OTA crossover with Cd as load, and keeps the switch small so
 * its charge on Cd at release stays low.
 XR_X OUT OUTX VSS rppd w=2e-6 l=11.3e-6 ; 1.5 kohm, zero near the output pole with Cd as load
-XMN_CX OUTX CLAMP X VSS sg13_lv_nmos w=50u l=0.5u ad=17p as=17p pd=101u ps=101u ; path under 1 kohm at VBL, ss_cold
+XMN_CX OUTX CLAMP X VSS sg13_lv_nmos w=50u l=0.5u ad=17p as=17p pd=101u ps=101u ; about 0.1 kohm at VBL, ss_cold, small beside XR_X
 XMP_CX OUTX CLAMPB X VDD sg13_lv_pmos w=100u l=0.5u ad=34p as=34p pd=201u ps=201u
 
 * OTA input pairs

@@ -19,6 +19,7 @@ Each entry is a failure met while building the channel, with its cause and the f
 - **Clamped loop with 100 pF of Cd** had 29 to 41 degrees of phase margin. Cascode compensation in the buffer and a 560 ohm resistor in the Cd tie fixed it.
 - **Summing OTA with cascode compensation** let cascode noise reach the output and was slew-limited (peak gain 0.955). Mirror-loaded pairs with Miller compensation replaced it.
 - **Undecoupled bias lines** added about 80 uV of high-frequency noise. Each line now has 2 pF.
+- **Clamped loop at 41 degrees for holes.** With the clamp closed, the amplifier drives the 100 pF of Cd through the tie. A 560 ohm series resistor put the tie's zero above the output pole it must cancel, which left 41 to 42 degrees at every corner. A 1.5 kohm resistor puts the zero near the pole, giving 55 degrees or more. The tie is now about 1.6 kohm, above the 1 kohm of the plan. Cd still recharges with a time constant near 0.3 us within the 1.6 us clamp, and the baseline is back within 0.02 mV of its value 3.4 us after release. The noise that the clamp leaves on Cd rises by about 70 e- (the enc bench's clamp term).
 - **Oversized Cd tie switch** (80/160 um) injected about 400 fC onto Cd at release. A 50/100 um gate with 560 ohm in series replaced it.
 
 ## Comparator and trim DAC
