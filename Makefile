@@ -7,7 +7,7 @@ IVERILOG ?= iverilog
 RTL := rtl/channel_ctrl.sv
 COSIM := build/rtl/channel_ctrl_cosim.vvp
 
-.PHONY: all rtl hit test pytest signoff pending clean
+.PHONY: all rtl hit test pytest signoff pending results clean
 
 all: hit
 
@@ -34,3 +34,6 @@ test: rtl pytest signoff pending
 
 clean:
 	rm -rf build
+
+results:
+	$(PYTHON) tools/splice_results.py

@@ -34,8 +34,9 @@ XRB12 B1 VSS VSS rppd w=1e-6 l=38.2e-6
 
 * precharge string
 * 1 kohm units, 100 uA only while PRECH is high; settles VST and VBL within a long reset
-XMPH PTOP PRECHB VDD VDD sg13_lv_pmos w=20u l=0.13u ad=6.8p as=6.8p pd=40.68u ps=40.68u
-XRP1 PTOP P11 VSS rppd w=1e-6 l=3.6e-6
+* wide end switches (about 52 and 14 ohm at tt), and the end units shortened by as much, keep its taps on the main ones
+XMPH PTOP PRECHB VDD VDD sg13_lv_pmos w=80u l=0.13u ad=27.2p as=27.2p pd=160.68u ps=160.68u
+XRP1 PTOP P11 VSS rppd w=1e-6 l=3.402e-6
 XRP2 P11 P10 VSS rppd w=1e-6 l=3.6e-6
 XRP3 P10 P9 VSS rppd w=1e-6 l=3.6e-6
 XRP4 P9 P8 VSS rppd w=1e-6 l=3.6e-6
@@ -46,8 +47,8 @@ XRP8 P5 PLO VSS rppd w=1e-6 l=3.6e-6
 XRP9 PLO P3 VSS rppd w=1e-6 l=3.6e-6
 XRP10 P3 P2 VSS rppd w=1e-6 l=3.6e-6
 XRP11 P2 P1 VSS rppd w=1e-6 l=3.6e-6
-XRP12 P1 PBOT VSS rppd w=1e-6 l=3.6e-6
-XMNF PBOT PRECH VSS VSS sg13_lv_nmos w=10u l=0.13u ad=3.4p as=3.4p pd=20.68u ps=20.68u
+XRP12 P1 PBOT VSS rppd w=1e-6 l=3.546e-6
+XMNF PBOT PRECH VSS VSS sg13_lv_nmos w=40u l=0.13u ad=13.6p as=13.6p pd=80.68u ps=80.68u
 
 * precharge taps onto both strings
 * transmission gates of 4u/8u at L = 0.5 um, about 1 kohm at mid-supply and ss_cold

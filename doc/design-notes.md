@@ -10,6 +10,10 @@ Each entry is a failure met while building the channel, with its cause and the f
 - **Dummy switch leaked through its gate.** A half-size dummy beside S1 held its gate at VDD with its channel on IN. At ff_hot, tunnelling through that 1 um2 of thin oxide put 1.8 nA onto IN, 18 times the strip leakage, and the output drooped 2.2 mV/us. The dummy is gone. S1 is now short (L = 0.18 um), so its channel charge moves the start level by only 4 to 9 mV, which the swing allows.
 - **Reset loop near instability.** In reset, S1 closes the loop straight onto the 10 pF strip. The series capacitance of output and input with S1's resistance, plus the fold-node pole, left 27 to 39 degrees of phase margin. A shorter, wider S1 (R times charge scales with L squared) helped. So did 40 uA in the output branch and a smaller output cascode, which raise the fold-node pole. The reset loop now has 50 to 58 degrees and amplifying mode 73 to 82.
 
+## References
+
+- **Precharge divider off the main taps.** The precharge divider's end switches (about 100 and 54 ohm against its 12 kohm) left its taps 3.4 mV below the main VHI tap at tt. After every long reset VBL then relaxed by that much with a 3 us time constant, so the first conversion after a polarity change saw a drifting baseline. The switches are now four times wider, and the divider's end units are shortened by the switches' resistance. The shift is 0.02 mV at tt and within 1.3 mV at ss_cold and ff_hot, where the switches' resistance moves.
+
 ## Shaper
 
 - **Summing stage with mirrors at top and bottom.** The floating-source current was undefined (2 to 47 uA). Fixed top sources with a bottom mirror fixed it.
