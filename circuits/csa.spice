@@ -45,18 +45,18 @@ XMI16 DRN IN VSS VSS sg13_lv_nmos w=16u l=0.25u ng=2 ad=2.4p as=4.3p pd=17.2u ps
 XMIC FOLD NICAS DRN VSS sg13_lv_nmos w=64u l=0.25u ng=8 ad=8.2p as=9.6p pd=72u ps=82u
 
 * folding source
-* 28 reference units, 280 uA; the array takes what the output sink leaves
+* 29 reference units, 290 uA; the array takes what the output sink leaves
 XMPS FOLD PREF VDD VDD sg13_lv_pmos w=16u l=4u m=29 ad=5.44p as=5.44p pd=32.68u ps=32.68u
 
 * output branch
 * wide cascode in weak inversion: small Vdsat under the fold node, OUT reaches VDD - 0.4 V
 XMPK OUT PCAS FOLD VDD sg13_lv_pmos w=24u l=0.5u ng=6 ad=3.4p as=4.7p pd=30u ps=36u
-* cascoded 30 uA sink: 2 x 0.1 V of headroom, so the loop still has gain at the reset level
+* cascoded 40 uA sink: 2 x 0.1 V of headroom, so the loop still has gain at the reset level; 40 uA also lifts the fold-node pole
 XMNK OUT NCAS NSNK VSS sg13_lv_nmos w=16u l=0.5u ng=2 ad=2.4p as=4.3p pd=17.2u ps=34.4u
 XMNS NSNK IB VSS VSS sg13_lv_nmos w=8u l=2u m=4 ad=2.72p as=2.72p pd=16.68u ps=16.68u
 
 * compensation
-* 1 pF on the output: loop crossover near 30 MHz, below the fold-node pole
+* 1 pF on the output: amplifying-loop crossover near 20 MHz, below the fold-node pole
 XCC OUT VSS cap_cmim w=25.75e-6 l=25.75e-6
 
 * feedback and injection capacitors

@@ -31,6 +31,7 @@ Each entry is a failure met while building the channel, with its cause and the f
 - **PMOS input pair at VLO.** A PMOS pair needs 0.64 to 0.72 V of source-gate voltage, which leaves no tail headroom at 1.08 V. One low-Vgs NMOS pair in weak inversion serves both baselines, so POLQ is unused in the comparator.
 - **PMOS diode loads with the NMOS pair at VHI** left the load node at 0.39 V at ss_cold, below the pair's source. A folded cascode into NMOS diodes fixed it.
 - **Tail and source mirrors off by up to 20 %** through drain-induced barrier lowering. Unit devices of L = 8 um fixed it.
+- **Comparator noise over its share.** At about 40 ns of delay the comparator averages over 3 to 4 MHz, and its input noise there is 22 to 36 uV (120 to 156 e- at the hold) against the 10 uV of the plan. Reaching 10 uV at this delay needs 2 to 3 mS of input gm, more than the power budget allows. The next attempt narrows its bandwidth instead; the trim then absorbs the longer delay. This is part of the open enc row.
 - **Trim currents floating.** TRIMP and TRIMN first went nowhere inside the cell. They are now the folding nodes themselves.
 
 ## Controller and co-simulation
@@ -39,6 +40,8 @@ Each entry is a failure met while building the channel, with its cause and the f
 - **Bits above 31 lost.** The Icarus shim carries at most 32 bits a port. The wrapper splits the inputs into din[10:0] and cfg[23:0].
 
 ## Simulation
+
+- **Pedestal bench too slow with the controller in the loop.** Running the controller through d_cosim with its clock cost 5 to 8 CPU-minutes a mismatch sample, most of it the clock through the kit buffers and the controller's fixed waits, so 20 samples would take over two CPU-hours. The block bench now drives TRACK and RUN itself with no clock. It turns the comparator's trip time into a code with the controller's counting rule (code = ceil((t_cmp - t0)/T) + 1, from the two-stage synchroniser), in tools/pedestal.py with its tests. A sample costs about 4 CPU-seconds, and the codes agree with the controller-based bench within one code, always on the low side near a clock edge.
 
 - **Whole-channel transients too slow.** With XSPICE devices present, ngspice lowers trtol to 1. One channel bench needed over 30 minutes for 30 us. Setting xtrtol = 7, trapezoidal integration, reltol = 1e-3 and the KLU solver brought 4 us from 296 s to 82 s. KLU stays out of .noise decks, where it is known to break.
 - **Parameter names that ngspice reads as functions.** `ln` (natural log) and `sgn` as .param names give expression errors or silent zeros. They are renamed.
