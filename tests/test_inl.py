@@ -153,3 +153,22 @@ def test_judge_rejects_pile_and_missing_code(capsys):
     assert judge(_log([12, 20, 56, 128, -1], falls), CHARGES, times, "inl_pct") == 1
     assert "point 5" in capsys.readouterr().out
     assert "inl_pct =" not in capsys.readouterr().out
+
+
+def test_hole_stimulus_reverses_the_charge_and_sets_its_trim():
+    from transfer import TRIM_HOLES, stimulus
+
+    electrons, _ = stimulus([3.6, 240], holes=False, trim=19)
+    holes, _ = stimulus([3.6, 240], holes=True, trim=TRIM_HOLES)
+    assert "IHIT STRIP 0 PWL" in electrons and "IHIT 0 STRIP PWL" in holes
+    assert "VPOL POLS 0 0" in electrons and "VPOL POLS 0 {vddd}" in holes
+    # 13 is 01101 from TRIM4 down
+    for bit, level in zip(range(4, -1, -1), ["0", "{vddd}", "{vddd}", "0", "{vddd}"]):
+        assert f"VTR{bit} TR{bit}S 0 {level}" in holes
+
+
+def test_unknown_argument_fails():
+    from transfer import main
+
+    with pytest.raises(SystemExit):
+        main(["--electrons"])

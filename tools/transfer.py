@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-# Transfer bench for electrons
+# Transfer bench: five hits of one polarity
 
 import os
 import re
@@ -16,6 +16,7 @@ COSIM = ROOT / "build" / "rtl" / "channel_ctrl_cosim.vvp"
 
 CHARGES_FC = [3.6, 12, 48, 120, 240]
 TRIM_ELECTRONS = 19
+TRIM_HOLES = 13
 CLOCK = 10e-9
 
 # The power-up long reset, released at 2 us, ends busy near 9.0 us.
@@ -161,7 +162,11 @@ def judge(text, charges_fc, times, figure):
     return 0
 
 
-def main():
+def main(argv):
+    if argv not in ([], ["--holes"]):
+        raise SystemExit("usage: transfer.py [--holes]")
+    holes = argv == ["--holes"]
+    name, trim, figure = ("holes", TRIM_HOLES, "inl_pct") if holes else ("electrons", TRIM_ELECTRONS, "inl_electrons_pct")
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
         header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
@@ -170,10 +175,10 @@ def main():
         raise SystemExit(f"error: {missing} is not set; run this bench through signoff") from None
 
     # Write the whole-channel deck
-    bench, stop = stimulus(CHARGES_FC, holes=False, trim=TRIM_ELECTRONS)
+    bench, stop = stimulus(CHARGES_FC, holes=holes, trim=trim)
     deck = folder / "transfer.sp"
     deck.write_text("\n".join([
-        "Transfer: five electron hits in one transient",
+        f"Transfer: five {name} hits in one transient",
         f'.include "{header}"',
         f'.include "{netlist}"',
         fixture_text(folder),
@@ -182,8 +187,8 @@ def main():
         ".end",
     ]) + "\n")
     times, _ = schedule(CHARGES_FC)
-    print(f"transfer at {corner}: hits of {', '.join(f'{q:g}' for q in CHARGES_FC)} fC at "
-          f"{', '.join(f'{t * 1e6:.2f}' for t in times)} us, trim {TRIM_ELECTRONS}, run to {stop * 1e6:.2f} us", flush=True)
+    print(f"transfer of {name} at {corner}: hits of {', '.join(f'{q:g}' for q in CHARGES_FC)} fC at "
+          f"{', '.join(f'{t * 1e6:.2f}' for t in times)} us, trim {trim}, run to {stop * 1e6:.2f} us", flush=True)
 
     # Run ngspice once
     log = folder / "transfer.log"
@@ -197,8 +202,8 @@ def main():
         print(f"error: the transfer simulation failed at {corner}: {detail}")
         return 1
 
-    return judge(text, CHARGES_FC, times, "inl_electrons_pct")
+    return judge(text, CHARGES_FC, times, figure)
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

@@ -44,4 +44,8 @@ Each entry is a failure met while building the channel, with its cause and the f
 - **Pedestal bench too slow with the controller in the loop.** Running the controller through d_cosim with its clock cost 5 to 8 CPU-minutes a mismatch sample, most of it the clock through the kit buffers and the controller's fixed waits, so 20 samples would take over two CPU-hours. The block bench now drives TRACK and RUN itself with no clock. It turns the comparator's trip time into a code with the controller's counting rule (code = ceil((t_cmp - t0)/T) + 1, from the two-stage synchroniser), in tools/pedestal.py with its tests. A sample costs about 4 CPU-seconds, and the codes agree with the controller-based bench within one code, always on the low side near a clock edge.
 
 - **Whole-channel transients too slow.** With XSPICE devices present, ngspice lowers trtol to 1. One channel bench needed over 30 minutes for 30 us. Setting xtrtol = 7, trapezoidal integration, reltol = 1e-3 and the KLU solver brought 4 us from 296 s to 82 s. KLU stays out of .noise decks, where it is known to break.
+- **Codes read mid-change.** VALID and the code register change on the same clock edge, so a code sampled as VALID rises catches bits half-way. The benches read the code as VALID falls, while the register holds it.
+- **Comparisons inside `let`.** `>` in a control-block `let` is an output redirect, not a comparison. The whole-channel fixture now decodes the code bits into one node (CODEV) with a measurement-only B-source.
+- **Cd residual read at the switching edge.** Reading node X against the shaper output as CLAMP crosses mid-supply gave -28 and -57 mV, because it includes the tie switch's own release kick. The pileup bench reads it 10 ns before the clamp opens, where it is under 0.1 mV.
+- **Test-mode run too short.** The external hit's conversion ends 0.56 us of rundown after its hold, which the first deck left out, so no second code came. The run now ends at 19.8 us.
 - **Parameter names that ngspice reads as functions.** `ln` (natural log) and `sgn` as .param names give expression errors or silent zeros. They are renamed.
