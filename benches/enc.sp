@@ -1,5 +1,6 @@
 ENC: equivalent noise charge estimate from .noise
 .include $ROOT/circuits/csa.spice
+.include $ROOT/circuits/csabias.spice
 .include $ROOT/circuits/shaper.spice
 .include $ROOT/circuits/hold.spice
 .include $ROOT/circuits/rundown.spice
@@ -62,7 +63,8 @@ VTQ1 TQ1 0 {vdd}
 VTQ0 TQ0 0 {vdd}
 
 * analog chain as in the channel, comparator and rundown idle as loads
-XCSA IN CSAOUT CSAOUT VST RST RSTB INJ INJB VINJ IB_CSA VDD 0 csa
+XCSA IN CSAOUT CSAOUT VST RST RSTB INJ INJB VINJ PFOLD PCAS NCAS NICAS NSINK VDD 0 csa
+XCSB IB_CSA PFOLD PCAS NCAS NICAS NSINK PRECH PRECHB VDD 0 csabias
 XSHP CSAOUT SHOUT VBL CLAMP CLAMPB POLQ POLQB IB_SHP VDD 0 shaper
 XHLD SHOUT HOLD TRACK TRACKB VDD 0 hold
 XRUN HOLD IRUN RUN POLQ POLQB VDD 0 rundown

@@ -1,5 +1,6 @@
 Stability: CSA and shaper loop gains by double injection
 .include $ROOT/circuits/csa.spice
+.include $ROOT/circuits/csabias.spice
 .include $ROOT/circuits/shaper.spice
 .include $ROOT/circuits/hold.spice
 .include $ROOT/circuits/rundown.spice
@@ -42,7 +43,8 @@ VTQ1 TQ1 0 {vdd}
 VTQ0 TQ0 0 {vdd}
 
 * analog chain as in the channel, CSA loop opened between OUT and FB
-XCSA IN CSAOUT FB VST RST RSTB INJ INJB VINJ IB_CSA VDD 0 csa
+XCSA IN CSAOUT FB VST RST RSTB INJ INJB VINJ PFOLD PCAS NCAS NICAS NSINK VDD 0 csa
+XCSB IB_CSA PFOLD PCAS NCAS NICAS NSINK PRECH PRECHB VDD 0 csabias
 VP FB CSAOUT DC 0 AC 0
 IP 0 FB DC 0 AC 0
 XSHP CSAOUT SHOUT VBL CLAMP CLAMPB POLQ POLQB IB_SHP VDD 0 shaper

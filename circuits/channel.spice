@@ -5,7 +5,8 @@
 + CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 VALID BUSY OVF UNF PILE VDD VDDD VSS
 
 * analog chain
-XCSA IN CSAOUT CSAOUT VST RST RSTB INJ INJB VINJ IB_CSA VDD VSS csa
+XCSA IN CSAOUT CSAOUT VST RST RSTB INJ INJB VINJ PFOLD PCAS NCAS NICAS NSINK VDD VSS csa
+XCSB IB_CSA PFOLD PCAS NCAS NICAS NSINK PRECH PRECHB VDD VSS csabias
 XSHP CSAOUT SHOUT VBL CLAMP CLAMPB POLQ POLQB IB_SHP VDD VSS shaper
 XHLD SHOUT HOLD TRACK TRACKB VDD VSS hold
 XRUN HOLD IRUN RUN POLQ POLQB VDD VSS rundown

@@ -1,25 +1,8 @@
 * Switched-reset charge-sensitive amplifier
 
 * OUT and FB are the same net in the channel; the split lets a bench break the loop.
-.subckt csa IN OUT FB VST RST RSTB INJ INJB VINJ IB VDD VSS
-
-* bias reference
-* 10 uA from the bias block; 8u/2u units run near weak inversion so the sink saturates at 0.1 V
-XMNR IB IB VSS VSS sg13_lv_nmos w=8u l=2u ad=2.72p as=2.72p pd=16.68u ps=16.68u
-* 10 uA into the PMOS reference diode
-XMNP PREF IB VSS VSS sg13_lv_nmos w=8u l=2u ad=2.72p as=2.72p pd=16.68u ps=16.68u
-* PMOS unit 16u/4u at 10 uA: gm/Id near 7 keeps the folding source quiet, long L for a high fold-node resistance
-XMPR PREF PREF VDD VDD sg13_lv_pmos w=16u l=4u ad=5.44p as=5.44p pd=32.68u ps=32.68u
-* PMOS cascode gate: a narrower diode drops more than the cascode's Vsg, which leaves the source its Vdsat
-XMNC PCAS IB VSS VSS sg13_lv_nmos w=8u l=2u ad=2.72p as=2.72p pd=16.68u ps=16.68u
-XMPC PCAS PCAS VDD VDD sg13_lv_pmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-* NMOS cascode gate: 10 uA in a 1u/2u diode sits about 0.15 V above the sink's Vgs
-XMPN NCAS PREF VDD VDD sg13_lv_pmos w=16u l=4u ad=5.44p as=5.44p pd=32.68u ps=32.68u
-XMNN NCAS NCAS VSS VSS sg13_lv_nmos w=1u l=2u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-* input cascode gate: an array replica at the same density under a cascode replica, 10 uA
-XMPI NICAS PREF VDD VDD sg13_lv_pmos w=16u l=4u ad=5.44p as=5.44p pd=32.68u ps=32.68u
-XMIR1 NICAS NICAS NIR VSS sg13_lv_nmos w=2.5u l=0.25u ad=0.85p as=0.85p pd=5.68u ps=5.68u
-XMIR0 NIR NIR VSS VSS sg13_lv_nmos w=10u l=0.25u ad=3.4p as=3.4p pd=20.68u ps=20.68u
+* The gate lines PFOLD, PCAS, NCAS, NICAS and NSINK come from csabias.
+.subckt csa IN OUT FB VST RST RSTB INJ INJB VINJ PFOLD PCAS NCAS NICAS NSINK VDD VSS
 
 * input array
 * 16 x 16u/0.25u at about 16 uA each: gm/Id near 25, two fingers each for low gate resistance
@@ -46,14 +29,14 @@ XMIC FOLD NICAS DRN VSS sg13_lv_nmos w=64u l=0.25u ng=8 ad=8.2p as=9.6p pd=72u p
 
 * folding source
 * 29 reference units, 290 uA; the array takes what the output sink leaves
-XMPS FOLD PREF VDD VDD sg13_lv_pmos w=16u l=4u m=29 ad=5.44p as=5.44p pd=32.68u ps=32.68u
+XMPS FOLD PFOLD VDD VDD sg13_lv_pmos w=16u l=4u m=29 ad=5.44p as=5.44p pd=32.68u ps=32.68u
 
 * output branch
 * wide cascode in weak inversion: small Vdsat under the fold node, OUT reaches VDD - 0.4 V
 XMPK OUT PCAS FOLD VDD sg13_lv_pmos w=24u l=0.5u ng=6 ad=3.4p as=4.7p pd=30u ps=36u
 * cascoded 40 uA sink: 2 x 0.1 V of headroom, so the loop still has gain at the reset level; 40 uA also lifts the fold-node pole
 XMNK OUT NCAS NSNK VSS sg13_lv_nmos w=16u l=0.5u ng=2 ad=2.4p as=4.3p pd=17.2u ps=34.4u
-XMNS NSNK IB VSS VSS sg13_lv_nmos w=8u l=2u m=4 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+XMNS NSNK NSINK VSS VSS sg13_lv_nmos w=8u l=2u m=4 ad=2.72p as=2.72p pd=16.68u ps=16.68u
 
 * compensation
 * 1 pF on the output: amplifying-loop crossover near 20 MHz, below the fold-node pole
