@@ -40,7 +40,7 @@ RTR1 TR1S TRIM1 100
 RTR0 TR0S TRIM0 100
 
 XCH IN VINJ IBIAS IRUN CLK TRIG POL TEST TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 RST_N
-+ CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 VALID BUSY OVF UNF PILE VDD VDDD 0 channel
++ CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 VALID BUSY OVF UNF PILE LOST VDD VDDD 0 channel
 
 * pad loads
 CLC7 CODE7 0 20f
@@ -56,6 +56,7 @@ CLBSY BUSY 0 20f
 CLOVF OVF 0 20f
 CLUNF UNF 0 20f
 CLPIL PILE 0 20f
+CLLST LOST 0 20f
 
 * code as one number, for the measurements only
 BCODE CODEV 0 V = 128*(v(CODE7) > 0.5*v(VDDD)) + 64*(v(CODE6) > 0.5*v(VDDD)) + 32*(v(CODE5) > 0.5*v(VDDD))

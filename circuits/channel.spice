@@ -2,7 +2,7 @@
 
 * The controller runs in d_cosim from build/rtl/channel_ctrl_cosim.vvp (make rtl).
 .subckt channel IN VINJ IBIAS IRUN CLK TRIG POL TEST TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 RST_N
-+ CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 VALID BUSY OVF UNF PILE VDD VDDD VSS
++ CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 VALID BUSY OVF UNF PILE LOST VDD VDDD VSS
 
 * analog chain
 XCSA IN CSAOUT CSAOUT VST RST RSTB INJ INJB VINJ PFOLD PCAS NCAS NICAS NSINK VDD VSS csa
@@ -47,11 +47,11 @@ ACTL [d_clk d_rsn d_trg d_cmp d_pol d_tst d_tr4 d_tr3 d_tr2 d_tr1 d_tr0
 +  d_lo d_lo d_hi d_hi
 +  d_hi d_lo d_hi d_lo d_lo d_lo d_lo d_lo]
 + [d_track d_run d_rst d_clamp d_inj d_polq d_prech d_tq4 d_tq3 d_tq2 d_tq1 d_tq0
-+  d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_valid d_busy d_ovf d_unf d_pile] null ctl_model
++  d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_valid d_busy d_ovf d_unf d_pile d_lost] null ctl_model
 AOUT [d_track d_run d_rst d_clamp d_inj d_polq d_prech d_tq4 d_tq3 d_tq2 d_tq1 d_tq0
-+  d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_valid d_busy d_ovf d_unf d_pile]
++  d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_valid d_busy d_ovf d_unf d_pile d_lost]
 + [TRACKA RUNA RSTA CLAMPA INJA POLQA PRECHA TQA4 TQA3 TQA2 TQA1 TQA0
-+  CA7 CA6 CA5 CA4 CA3 CA2 CA1 CA0 VALIDA BUSYA OVFA UNFA PILEA] ctl_out
++  CA7 CA6 CA5 CA4 CA3 CA2 CA1 CA0 VALIDA BUSYA OVFA UNFA PILEA LOSTA] ctl_out
 * one threshold: an unknown band between two would count a clock edge twice
 .model ctl_in adc_bridge(in_low={0.5*vddd} in_high={0.5*vddd} rise_delay=50p fall_delay=50p)
 .model ctl_out dac_bridge(out_low=0 out_high={vddd} out_undef={vddd/2} t_rise=80p t_fall=80p)
@@ -91,4 +91,5 @@ XBBSY BUSY BUSYA VDDD VSS sg13g2_buf_1
 XBOVF OVF OVFA VDDD VSS sg13g2_buf_1
 XBUNF UNF UNFA VDDD VSS sg13g2_buf_1
 XBPIL PILE PILEA VDDD VSS sg13g2_buf_1
+XBLST LOST LOSTA VDDD VSS sg13g2_buf_1
 .ends channel

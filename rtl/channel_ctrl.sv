@@ -27,13 +27,15 @@ module channel_ctrl (
     output logic       busy,
     output logic       ovf,
     output logic       unf,
-    output logic       pile
+    output logic       pile,
+    output logic       lost
 );
 
     localparam int SETTLE      = 300;
     localparam int IDLE_WAIT   = 2000;
     localparam int LONG_RESET  = 10;
     localparam int LONG_CLAMP  = 400;
+    localparam int OVF_RESET   = 10;
 
     typedef enum logic [2:0] {
         IDLE, HOLD, RUNDOWN, DELAY, RESET, SETTLING
@@ -43,6 +45,7 @@ module channel_ctrl (
     logic [8:0]  count, count_d;
     logic [10:0] idle_count, idle_count_d;
     logic        long_reset, long_reset_d;
+    logic        ovf_reset, ovf_reset_d;
     logic        mode, mode_d;
     logic        stepped, stepped_d;
     logic        cmp_start, cmp_start_d;
@@ -54,7 +57,7 @@ module channel_ctrl (
     logic        track_d, run_d, rst_d, clamp_d, inj_d, polq_d, prech_d;
     logic [4:0]  trimq_d;
     logic [7:0]  code_d;
-    logic        valid_d, busy_d, ovf_d, unf_d, pile_d;
+    logic        valid_d, busy_d, ovf_d, unf_d, pile_d, lost_d;
 
     logic        trig_rise, cmp_now, pol_now, test_now, changed;
     logic        accept, start_reset, stop;
@@ -85,10 +88,22 @@ module channel_ctrl (
     assign changed   = (pol_now != polq) || (test_now != mode);
 
     // Select reset and clamp widths
-    assign rst_len     = long_reset ? 9'(LONG_RESET) : {5'd0, rwid};
+    // After an overflow only RST is lengthened, inside the normal clamp, so
+    // the dead time of a clipped hit stays under 10 us.
+    function automatic logic [8:0] reset_width(logic long_mode, logic ovf_mode);
+        logic [8:0] width;
+        width = {5'd0, rwid};
+        if (long_mode)
+            width = 9'(LONG_RESET);
+        else if (ovf_mode && width < 9'(OVF_RESET))
+            width = 9'(OVF_RESET);
+        return width;
+    endfunction
+
+    assign rst_len     = reset_width(long_reset, ovf_reset);
     assign clamp_len   = long_reset ? 9'(LONG_CLAMP) : {1'b0, cwid};
     assign reset_len   = (rst_len > clamp_len) ? rst_len : clamp_len;
-    assign rst_len_d   = long_reset_d ? 9'(LONG_RESET) : {5'd0, rwid};
+    assign rst_len_d   = reset_width(long_reset_d, ovf_reset_d);
     assign clamp_len_d = long_reset_d ? 9'(LONG_CLAMP) : {1'b0, cwid};
 
     assign count_next = {1'b0, count} + 10'd1;
@@ -100,6 +115,7 @@ module channel_ctrl (
         state_d      = state;
         count_d      = count_step;
         long_reset_d = long_reset;
+        ovf_reset_d  = ovf_reset;
         cmp_start_d  = cmp_start;
         accept       = 1'b0;
         start_reset  = 1'b0;
@@ -114,12 +130,14 @@ module channel_ctrl (
                 if (changed) begin
                     start_reset  = 1'b1;
                     long_reset_d = 1'b1;
+                    ovf_reset_d  = 1'b0;
                 end else if (trig_rise) begin
                     accept  = 1'b1;
                     state_d = HOLD;
                 end else if (idle_count == 11'(IDLE_WAIT - 1)) begin
                     start_reset  = 1'b1;
                     long_reset_d = 1'b0;
+                    ovf_reset_d  = 1'b0;
                 end
             end
 
@@ -155,7 +173,8 @@ module channel_ctrl (
             DELAY: begin
                 if (count_next >= {6'd0, rdly}) begin
                     start_reset  = 1'b1;
-                    long_reset_d = changed || ovf;
+                    long_reset_d = changed;
+                    ovf_reset_d  = ovf;
                 end
             end
 
@@ -164,6 +183,7 @@ module channel_ctrl (
                 if (trig_rise && !rst) begin
                     start_reset  = 1'b1;
                     long_reset_d = long_reset || changed;
+                    ovf_reset_d  = 1'b0;
                 end else if (count_next >= {1'b0, reset_len}) begin
                     state_d = SETTLING;
                     count_d = '0;
@@ -174,10 +194,12 @@ module channel_ctrl (
                 if (trig_rise) begin
                     start_reset  = 1'b1;
                     long_reset_d = changed;
+                    ovf_reset_d  = 1'b0;
                 end else if (count_next >= 10'(SETTLE)) begin
                     if (changed) begin
                         start_reset  = 1'b1;
                         long_reset_d = 1'b1;
+                        ovf_reset_d  = 1'b0;
                     end else begin
                         state_d = IDLE;
                         count_d = '0;
@@ -188,6 +210,7 @@ module channel_ctrl (
             default: begin
                 start_reset  = 1'b1;
                 long_reset_d = 1'b1;
+                ovf_reset_d  = 1'b0;
             end
         endcase
 
@@ -200,10 +223,14 @@ module channel_ctrl (
     // Run the idle timer only between busy periods
     assign idle_count_d = (state == IDLE && state_d == IDLE) ? idle_count + 11'd1 : '0;
 
-    // Latch triggers that were not converted
+    // Flag triggers that were not converted
+    // A trigger during the hold or the rundown disturbs that conversion, so
+    // PILE goes out with its code. Any other refused trigger came while the
+    // amplifier was being reset, so its hit is discarded and LOST pulses.
     always_comb begin
         pile_d         = pile;
-        pile_pending_d = pile_pending | (trig_rise & ~accept);
+        pile_pending_d = pile_pending | (trig_rise & (state == HOLD || state == RUNDOWN));
+        lost_d         = trig_rise & ~accept & ~(state == HOLD || state == RUNDOWN);
         if (stop) begin
             pile_d         = pile_pending_d;
             pile_pending_d = 1'b0;
@@ -259,6 +286,7 @@ module channel_ctrl (
             count        <= '0;
             idle_count   <= '0;
             long_reset   <= 1'b1;
+            ovf_reset    <= 1'b0;
             mode         <= 1'b0;
             stepped      <= 1'b0;
             cmp_start    <= 1'b0;
@@ -277,11 +305,13 @@ module channel_ctrl (
             ovf          <= 1'b0;
             unf          <= 1'b0;
             pile         <= 1'b0;
+            lost         <= 1'b0;
         end else begin
             state        <= state_d;
             count        <= count_d;
             idle_count   <= idle_count_d;
             long_reset   <= long_reset_d;
+            ovf_reset    <= ovf_reset_d;
             mode         <= mode_d;
             stepped      <= stepped_d;
             cmp_start    <= cmp_start_d;
@@ -300,6 +330,7 @@ module channel_ctrl (
             ovf          <= ovf_d;
             unf          <= unf_d;
             pile         <= pile_d;
+            lost         <= lost_d;
         end
     end
 

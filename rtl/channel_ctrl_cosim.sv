@@ -8,7 +8,7 @@
 module channel_ctrl_cosim (
     input  wire [10:0] din,
     input  wire [23:0] cfg,
-    output wire [24:0] dout
+    output wire [25:0] dout
 );
 
     wire       clk, rst_n, trig, cmp, pol, test;
@@ -18,7 +18,7 @@ module channel_ctrl_cosim (
     wire       track, run, rst, clamp, inj, polq, prech;
     wire [4:0] trimq;
     wire [7:0] code;
-    wire       valid, busy, ovf, unf, pile;
+    wire       valid, busy, ovf, unf, pile, lost;
 
     // Unpack the inputs
     assign clk   = din[10];
@@ -35,20 +35,21 @@ module channel_ctrl_cosim (
     assign cwid  = cfg[7:0];
 
     // Pack the outputs
-    assign dout[24]    = track;
-    assign dout[23]    = run;
-    assign dout[22]    = rst;
-    assign dout[21]    = clamp;
-    assign dout[20]    = inj;
-    assign dout[19]    = polq;
-    assign dout[18]    = prech;
-    assign dout[17:13] = trimq;
-    assign dout[12:5]  = code;
-    assign dout[4]     = valid;
-    assign dout[3]     = busy;
-    assign dout[2]     = ovf;
-    assign dout[1]     = unf;
-    assign dout[0]     = pile;
+    assign dout[25]    = track;
+    assign dout[24]    = run;
+    assign dout[23]    = rst;
+    assign dout[22]    = clamp;
+    assign dout[21]    = inj;
+    assign dout[20]    = polq;
+    assign dout[19]    = prech;
+    assign dout[18:14] = trimq;
+    assign dout[13:6]  = code;
+    assign dout[5]     = valid;
+    assign dout[4]     = busy;
+    assign dout[3]     = ovf;
+    assign dout[2]     = unf;
+    assign dout[1]     = pile;
+    assign dout[0]     = lost;
 
     channel_ctrl controller (
         .clk   (clk),
@@ -75,7 +76,8 @@ module channel_ctrl_cosim (
         .busy  (busy),
         .ovf   (ovf),
         .unf   (unf),
-        .pile  (pile)
+        .pile  (pile),
+        .lost  (lost)
     );
 
 endmodule
