@@ -1,8 +1,8 @@
 Channel: 48 fC electrons, polarity change, 48 fC holes
 .include $ROOT/benches/channel_fixture.inc
 
-* hits, trim codes and event times
-.param qin=48f trim_e=19 trim_h=13
+* hits and event times
+.param qin=48f
 .param t_e=12u t_pol=19u t_h=26.1u
 
 IHITE STRIP 0 PULSE(0 {qin/20n} {t_e} 1n 1n 19n 1)
@@ -22,7 +22,7 @@ VTR0 TR0S 0 PWL(0 {vddd*bit(trim_e, 0)} {t_pol} {vddd*bit(trim_e, 0)} {t_pol+0.1
 
 .control
 save v(codev) v(valid) v(busy) v(xch.vbl) v(xch.vst)
-tran 2n 28u 0 2n
+tran 2n 28.6u 0 2n
 
 * codes while each result is held, after its valid strobe
 meas tran code_e find v(codev) when v(valid)=0.6 fall=1

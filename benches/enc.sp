@@ -9,22 +9,33 @@ ENC: equivalent noise charge estimate from .noise
 .include $ROOT/circuits/refs.spice
 .include $ROOT/circuits/bias.spice
 
-* The channel is clocked, so .noise cannot see the whole conversion. The
-* figure adds, in quadrature, the track-mode noise at the hold, the
-* comparator's input noise over its own bandwidth, the rundown's shot noise
-* over the pedestal and the clamp noise left on the differentiator, each
-* referred to the input with the hold's volts per electron from a transient.
+* The channel is clocked, so .noise cannot see a whole conversion. This deck
+* writes the pieces: the track-mode noise at the hold with its per-device
+* breakdown, the voltage across Cd in the clamped and the shaping states, the
+* comparator's output noise and gain at its trip point, and the rundown
+* current's noise. tools/enc.py refers each to the input and adds them.
 
 .param qe=1.602177e-19 kb=1.380649e-23 t0=300.15 ileak=100p
 
-* supplies and bench references
+* supplies
 VDD VDD 0 {vdd}
+VVINJ VINJS 0 0.24
+RVINJ VINJS VINJ 1k
+
+* bench references: current sources with 1 Gohm in parallel
 IIBIAS VDD IBIAS 10u
 RIBIAS VDD IBIAS 1G
 IIRUN VDD IRUN 5u
 RIRUN VDD IRUN 1G
-VVINJ VINJS 0 0.24
-RVINJ VINJS VINJ 1k
+
+* Give each reference its shot noise 2qI. A resistor of 2kT/(qI) whose far
+* end follows the pin through a noiseless source carries no DC current and
+* adds no load, only its noise current 4kT/R. The control block sizes it for
+* the run's temperature.
+RNIBIAS IBIAS NIBIAS 1Meg
+BNIBIAS NIBIAS 0 V=v(ibias)
+RNIRUN IRUN NIRUN 1Meg
+BNIRUN NIRUN 0 V=v(irun)
 
 * strip: 10 pF with 10 ohm, 4 fC hit over 20 ns of either sign
 RSTRIP IN STRIP 10
@@ -56,11 +67,13 @@ VPRECHB PRECHB 0 {vdd}
 VTRACK TRACK 0 {vdd}
 VTRACKB TRACKB 0 0
 VRUN RUN 0 0
+
+* mid-scale trim code; the noise does not depend on it
 VTQ4 TQ4 0 {vdd}
 VTQ3 TQ3 0 0
 VTQ2 TQ2 0 0
-VTQ1 TQ1 0 {vdd}
-VTQ0 TQ0 0 {vdd}
+VTQ1 TQ1 0 0
+VTQ0 TQ0 0 0
 
 * analog chain as in the channel, comparator and rundown idle as loads
 XCSA IN CSAOUT CSAOUT VST RST RSTB INJ INJB VINJ PFOLD PCAS NCAS NICAS NSINK VDD 0 csa
@@ -73,6 +86,9 @@ XDAC TQ0 TQ1 TQ2 TQ3 TQ4 TRIMP TRIMN IB_DAC VDD 0 trimdac
 XREF VST VBL VINJ POLQ POLQB PRECH PRECHB VDD 0 refs
 XBIA IBIAS IB_CSA IB_SHP IB_CMP IB_DAC VDD 0 bias
 CLCMP CMP 0 5f
+
+* probe for the hold capacitance, off in every other analysis
+IHC 0 HOLD DC 0 AC 0
 
 * wire load estimate, as in the channel
 Cw_IN IN 0 0.3p
@@ -109,6 +125,18 @@ BINP INPD 0 V=v(cmn)+v(errf)
 VDN INPN INPD DC 0 AC 1
 CLN OUTN 0 5f
 
+* rundown alone, running into a level near the baseline
+* Its output current crosses a noiseless 1 ohm, so the voltage there reads
+* the current noise in A/rtHz.
+XRN RNO IRN RNON POLQ POLQB VDD 0 rundown
+IIRN VDD IRN 5u
+RIRN VDD IRN 1G
+RNIRN IRN NIRN 1Meg
+BNIRN NIRN 0 V=v(irn)
+VRNON RNON 0 {vdd}
+RRNS RNO RNL 1 noisy=0
+VRNL RNL 0 DC {7*vdd/12} AC 0
+
 .control
 let vddv = @vdd[dc]
 set vdds = "$&vddv"
@@ -123,27 +151,33 @@ alter rleak = rleak
 let rleak_mohm = rleak/1e6
 echo "rleak_mohm = $&rleak_mohm"
 
-* rundown shot noise over the 8 LSB pedestal, 5 uA for 80 ns on 40 pF
-let v_rundown = sqrt(2*q*5e-6*80e-9)/40e-12
-set vruns = "$&v_rundown"
-let vrun_uv = v_rundown*1e6
-echo "vn_rundown_uv = $&vrun_uv"
-* clamp weight for a hit 3 us after release, x = 3 us / 1 us
-let wclamp = exp(1)*(1 + 3)*exp(-(1 + 3))
-set wclamps = "$&wclamp"
+* size the references' shot-noise resistors
+let kt2 = 2*1.380649e-23*(v(tempc) + 273.15)/q
+let rshot = kt2/10e-6
+alter rnibias = rshot
+let rshot = kt2/5e-6
+alter rnirun = rshot
+alter rnirn = rshot
 
-set worst = 0
+* hold capacitance, from the admittance of HOLD with the track switch open
+alter vtrack dc = 0
+alter vtrackb dc = $vdds
+alter ihc acmag = 1
+ac lin 1 1meg 1meg
+let chold = 1/(2*pi*1e6*abs(v(hold)))
+let hold_pf = chold*1e12
+echo "hold_pf = $&hold_pf"
+alter ihc acmag = 0
+alter vtrack dc = $vdds
+alter vtrackb dc = 0
+
+set wr_singlescale
 foreach pol 0 1
-  * set polarity levels, hit sign and trim code (19 electrons, 13 holes)
+  * set polarity levels and hit sign
   if $pol = 0
     set pn = elec
     alter vpolq dc = 0
     alter vpolqb dc = $vdds
-    alter vtq4 dc = $vdds
-    alter vtq3 dc = 0
-    alter vtq2 dc = 0
-    alter vtq1 dc = $vdds
-    alter vtq0 dc = $vdds
     let vcm = 7*$vdds/12
     alter @ihite[pulse] = [ 0 2e-7 1u 1n 1n 19n 1 ]
     alter @ihith[pulse] = [ 0 0 1u 1n 1n 19n 1 ]
@@ -151,91 +185,71 @@ foreach pol 0 1
     set pn = hole
     alter vpolq dc = $vdds
     alter vpolqb dc = 0
-    alter vtq4 dc = 0
-    alter vtq3 dc = $vdds
-    alter vtq2 dc = $vdds
-    alter vtq1 dc = 0
-    alter vtq0 dc = $vdds
     let vcm = $vdds/3
     alter @ihite[pulse] = [ 0 0 1u 1n 1n 19n 1 ]
     alter @ihith[pulse] = [ 0 2e-7 1u 1n 1n 19n 1 ]
   end
   alter vcmn dc = vcm
+  alter vrnl dc = vcm
 
-  * hold gain from a 4 fC hit, track mode
-  tran 2n 3.5u 0 5n
+  * hold gain and pulse tail from a 4 fC hit, track mode
+  * The tail is read 4 us after the hit, where the earliest hit accepted
+  * after a clamp's release is sampled.
+  tran 2n 5.5u 0 5n
   let dv = v(hold) - v(vbl)
   meas tran hold_base_{$pn}_v find dv at=0.95u
   meas tran hold_min_{$pn}_v min dv from=1u to=3.5u
   meas tran hold_max_{$pn}_v max dv from=1u to=3.5u
+  meas tran hold_tail_{$pn}_v find dv at=5u
+  meas tran csa_base_{$pn}_v find v(csaout) at=0.95u
+  meas tran csa_step_{$pn}_v find v(csaout) at=1.3u
   let base = hold_base_{$pn}_v
   let peak = max(abs(hold_min_{$pn}_v - base), abs(hold_max_{$pn}_v - base))
-  let vpe = peak/$nhits
-  let vpe_uv = vpe*1e6
+  let vpe_uv = peak/$nhits*1e6
+  let tail = abs(hold_tail_{$pn}_v - base)/peak
   echo "gain_{$pn}_uv_per_e = $&vpe_uv"
-  set vpes = "$&vpe"
+  echo "tail_{$pn} = $&tail"
+  let shaper_gain = peak/abs(csa_step_{$pn}_v - csa_base_{$pn}_v)
+  echo "shaper_gain_{$pn} = $&shaper_gain"
 
-  * track-mode noise at the hold, 1 kHz to 100 MHz
-  noise v(hold, vbl) ihite dec 20 1k 100meg
-  let vn = onoise_total
-  let enc_track = vn/$vpes
-  let vn_uv = vn*1e6
+  * track-mode noise at the hold, 1 kHz to 100 MHz, with its breakdown
+  noise v(hold, vbl) ihite dec 20 1k 100meg 1
+  let vn_uv = onoise_total*1e6
   echo "vn_hold_{$pn}_uv = $&vn_uv"
-  echo "enc_track_{$pn}_e = $&enc_track"
-  set enc1 = "$&enc_track"
+  echo "breakdown {$pn} begin"
+  print all
+  echo "breakdown {$pn} end"
 
-  * shaper output alone, informational
+  * shaper output alone, for comparison with published figures
   noise v(shout, vbl) ihite dec 20 1k 100meg
-  let vn = onoise_total
-  let enc_shout = vn/$vpes
-  echo "enc_shaper_out_{$pn}_e = $&enc_shout"
+  let vn_uv = onoise_total*1e6
+  echo "vn_shout_{$pn}_uv = $&vn_uv"
 
-  * noise left on Cd at the clamp's release, weighted for a hit 3 us later
+  * voltage across Cd, shaping and clamped
+  noise v(xshp.bufo, xshp.x) ihite dec 20 1k 100meg
+  setplot previous
+  wrdata cd_shape_{$pn}.txt onoise_spectrum
   alter vclamp dc = $vdds
   alter vclampb dc = 0
-  noise v(xshp.x, shout) ihite dec 20 1k 100meg
-  let v0 = onoise_total
-  let enc_clamp = $wclamps*v0/$vpes
-  let v0_uv = v0*1e6
-  echo "v0_clamp_{$pn}_uv = $&v0_uv"
-  echo "enc_clamp_{$pn}_e = $&enc_clamp"
-  set enc4 = "$&enc_clamp"
+  noise v(xshp.bufo, xshp.x) ihite dec 20 1k 100meg
+  setplot previous
+  wrdata cd_clamp_{$pn}.txt onoise_spectrum
   alter vclamp dc = 0
   alter vclampb dc = $vdds
 
-  * comparator gain and bandwidth at its trip point
-  ac dec 20 1 1g
-  let gdb = db(v(xcn.x))
-  let g0db = gdb[0]
-  let g3db = g0db - 3
-  meas ac cmp_bandwidth_{$pn}_hz when gdb=g3db fall=1
-  let f3 = cmp_bandwidth_{$pn}_hz
-  echo "cmp_gain_{$pn}_db = $&g0db"
+  * comparator output noise and gain at its trip point, 1 kHz to 1 GHz
+  noise v(xcn.x) vdn dec 20 1k 1g
+  setplot previous
+  wrdata comparator_{$pn}.txt onoise_spectrum inoise_spectrum
 
-  * comparator input noise over its bandwidth
-  noise v(xcn.x) vdn dec 20 1 $&f3
-  let vc = inoise_total
-  let enc_cmp = vc/$vpes
-  let vc_uv = vc*1e6
-  echo "vn_cmp_{$pn}_uv = $&vc_uv"
-  echo "enc_comparator_{$pn}_e = $&enc_cmp"
-  set enc2 = "$&enc_cmp"
-
-  * rundown over the pedestal
-  let enc_run = $vruns/$vpes
-  echo "enc_rundown_{$pn}_e = $&enc_run"
-  set enc3 = "$&enc_run"
-
-  * total for this polarity
-  let enc = sqrt($enc1^2 + $enc2^2 + $enc3^2 + $enc4^2)
-  echo "enc_{$pn}_e = $&enc"
-  set encs = "$&enc"
-  if $encs > $worst
-    set worst = $encs
-  end
+  * rundown current noise, 1 kHz to 1 GHz
+  noise v(rno, rnl) vrnl dec 20 1k 1g
+  setplot previous
+  wrdata rundown_{$pn}.txt onoise_spectrum
+  op
+  let irun_ua = (v(rno) - v(rnl))*1e6
+  echo "rundown_{$pn}_ua = $&irun_ua"
 end
-
-echo "enc_e = $worst"
-echo "enc_e is an estimate from .noise in track and clamp modes, because the channel is clocked"
+echo "enc_e is formed by tools/enc.py, an estimate from .noise because the channel is clocked"
 .endc
 .end

@@ -9,16 +9,16 @@ VTRIG TRIGS 0 PWL(0 0 {t_hit} 0 {t_hit+0.1n} {vddd} {t_hit+50n} {vddd} {t_hit+50
 VPOL POLS 0 0
 VTESTS TESTS 0 0
 
-* trim code 19 for electrons
-VTR4 TR4S 0 {vddd}
-VTR3 TR3S 0 0
-VTR2 TR2S 0 0
-VTR1 TR1S 0 {vddd}
-VTR0 TR0S 0 {vddd}
+* electron trim code
+VTR4 TR4S 0 {vddd*bit(trim_e, 4)}
+VTR3 TR3S 0 {vddd*bit(trim_e, 3)}
+VTR2 TR2S 0 {vddd*bit(trim_e, 2)}
+VTR1 TR1S 0 {vddd*bit(trim_e, 1)}
+VTR0 TR0S 0 {vddd*bit(trim_e, 0)}
 
 .control
 save v(xch.csaout) v(xch.shout) v(xch.hold) v(xch.vbl) v(valid) v(busy) v(codev)
-tran 2n 11.4u 0 2n
+tran 2n 11.6u 0 2n
 
 * code as the valid strobe ends
 meas tran code find v(codev) when v(valid)=0.6 fall=1

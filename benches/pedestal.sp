@@ -71,15 +71,17 @@ save v(cmp)
 * Count as the controller's RUNDOWN state does, with T = 10 ns. RUN rises on
 * clock edge E0 at t0, here the start of the RUN source's edge. The two-stage
 * synchroniser sees a comparator change in (E[j-1], E[j]] at E[j+2], where
-* the count stops at j + 1, so code = ceil((t_cmp - t0)/T) + 1. The code is 0
-* (UNF) when the comparator is already past its threshold at t0. The bridges
-* and kit buffers on the clock, RUN and CMP paths add about 0.1 to 0.3 ns,
-* which is ignored.
+* the count stops at j + 1, so code = ceil((t_cmp - t0)/T) + 1 - COUNT_LAG,
+* with the lag of rtl/channel_ctrl.sv. The code is 0 (UNF) when the
+* comparator is already past its threshold at t0 or changes within the lag.
+* The bridges and kit buffers on the clock, RUN and CMP paths add about 0.1
+* to 0.3 ns, which is ignored.
 let period_ns = 10
+let count_lag = 35
 let vd = vdd_level
 let threshold = vd/2
 let t0 = 0.3u
-let t_stop = 0.8u
+let t_stop = 1.1u
 
 * Every trial starts from the operating point, where VBL has settled, so
 * PRECH stays low. A precharge before the trial would leave VBL relaxing by
@@ -87,12 +89,12 @@ let t_stop = 0.8u
 
 * untrimmed codes, the choice at the typical corner
 let untrimmed = vector(2)
-let untrimmed[0] = 18
-let untrimmed[1] = 13
+let untrimmed[0] = 15
+let untrimmed[1] = 16
 
 * Search in step, the trim code for electrons and 31 - code for holes, so the
 * pedestal rises with step in both polarities. The second trial jumps by the
-* steps that 1.6 LSB per step predicts, then the search walks one step
+* steps that 1.2 LSB per step predicts, then the search walks one step
 * towards 8 until it reaches a step already tried.
 let polarity = 0
 let max_trials = 10
@@ -131,7 +133,7 @@ repeat 2
     alter vtq1 dc = $&level1
     alter vtq0 dc = $&level0
 
-    * run the trial, 500 ns past t0 and beyond the reach of the trim
+    * run the trial, 800 ns past t0 and beyond the reach of the trim
     tran 1n $&t_stop 0 2n
 
     * find the comparator side at t0, a breakpoint and so a time point
@@ -158,7 +160,8 @@ repeat 2
         let tb = time[i1]
         let t_cmp = ta + (threshold - va)*(tb - ta)/(vb - va)
         let delay_ns = (t_cmp - t0)*1e9
-        let code = ceil(delay_ns/period_ns) + 1
+        let code = ceil(delay_ns/period_ns) + 1 - count_lag
+        let code = code*(code gt 0)
       end
     end
     echo "trial_{$side}_{$&trial}_trim = $&trim"
@@ -176,7 +179,7 @@ repeat 2
     end
     let next = step + 1 - 2*(code gt 8)
     if trial eq 1
-      let next = step + floor((8 - code)/1.6 + 0.5)
+      let next = step + floor((8 - code)/1.2 + 0.5)
     end
     let next = next*(next ge 0)
     let next = next - (next - 31)*(next gt 31)

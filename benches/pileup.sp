@@ -2,8 +2,8 @@ Pileup: 3.6 fC alone, then 240 fC and 3.6 fC 10 us later, both polarities
 .include $ROOT/benches/channel_fixture.inc
 
 * electrons first; the polarity change lands inside the third conversion, so its reset is the long one
-.param qs=3.6f ql=240f trim_e=19 trim_h=13
-.param te1=9.2u te2=15.1u te3=25.1u t_pol=25.5u th1=33.5u th2=39.4u th3=49.4u
+.param qs=3.6f ql=240f
+.param te1=9.2u te2=15.5u te3=25.5u t_pol=25.9u th1=34.1u th2=40.4u th3=50.4u
 
 IHITE STRIP 0 PWL(0 0 {te1} 0 {te1+1n} {qs/20n} {te1+20n} {qs/20n} {te1+21n} 0
 + {te2} 0 {te2+1n} {ql/20n} {te2+20n} {ql/20n} {te2+21n} 0
@@ -29,7 +29,7 @@ VTR0 TR0S 0 PWL(0 {vddd*bit(trim_e, 0)} {t_pol} {vddd*bit(trim_e, 0)} {t_pol+0.1
 
 .control
 save v(codev) v(valid) v(xch.clamp) v(xch.xshp.x) v(xch.shout)
-tran 2n 50.7u 0 2n
+tran 2n 52.1u 0 2n
 
 * codes: isolated, large, late small; electrons then holes
 meas tran e_iso find v(codev) when v(valid)=0.6 fall=1

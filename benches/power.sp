@@ -2,7 +2,7 @@ Power: one 48 fC hit in a 10 us window, analog blocks and interface cells
 .include $ROOT/benches/channel_fixture.inc
 
 * one hit every 10 us is the rate of 1e5 hits/s
-.param qin=48f trim_e=19 t_hit=9.3u t0=9.2u t1=19.2u
+.param qin=48f t_hit=9.3u t0=9.2u t1=19.2u
 
 VVINJ VINJS 0 0.24
 IHITE STRIP 0 PULSE(0 {qin/20n} {t_hit} 1n 1n 19n 1)

@@ -63,16 +63,17 @@ Cw_SHOUT SHOUT 0 0.1p
 Cw_HOLD HOLD 0 0.2p
 Cw_VBL VBL 0 0.3p
 
-* Set the amplifying operating point with 1 Gohm from FB to IN, offset so
+* Set the amplifying operating point with 10 Mohm from FB to IN, offset so
 * that OUT sits at VST as after a reset. The offset is the DC difference
 * VST - V(IN) through a 1e9 s low-pass, so above 1 uHz the branch is a
-* plain 1 Gohm feedback resistor, with a corner near 200 Hz against the
-* feedback capacitor.
+* plain 10 Mohm feedback resistor, with a corner near 20 kHz against the
+* feedback capacitor. The array's gate leakage (up to 0.5 nA at ff_hot)
+* then moves OUT by under 5 mV.
 BOFS OFSR 0 V=v(vst)-v(in)
 ROFS OFSR OFS 1G noisy=0
 COFS OFS 0 1
 BSRV SRV 0 V=v(fb)-v(ofs)
-RSRV SRV IN 1G
+RSRV SRV IN 10Meg
 
 .control
 * Tian's formula from the voltage run (va, vb) and the current run (i2)

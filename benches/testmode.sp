@@ -5,8 +5,8 @@ Test mode: 48 fC injected against 48 fC external, electrons
 .param vlogic={vdd}
 
 * the injection converts first; TEST falls inside it, so its reset is the long one
-.param qin=48f trim_e=19
-.param t_inj=9.2u t_test=9.6u t_ext=18u
+.param qin=48f
+.param t_inj=9.2u t_test=9.6u t_ext=18.4u
 
 VVINJ VINJS 0 0.24
 IHITE STRIP 0 PULSE(0 {qin/20n} {t_ext} 1n 1n 19n 1)
@@ -22,7 +22,7 @@ VTR0 TR0S 0 {vlogic*bit(trim_e, 0)}
 
 .control
 save v(codev) v(valid) v(busy) v(vinj)
-tran 2n 19.8u 0 2n
+tran 2n 20.5u 0 2n
 meas tran code_inj find v(codev) when v(valid)=0.6 fall=1
 meas tran code_ext find v(codev) when v(valid)=0.6 fall=2
 let testmode_error_lsb = abs(code_inj - code_ext)

@@ -3,7 +3,7 @@
 .subckt trimdac T0 T1 T2 T3 T4 TRIMP TRIMN IB VDD VSS
 
 * reference, 36 units
-XMN_REF IB IB VSS VSS sg13_lv_nmos w=1u l=8u m=36 ad=0.34p as=0.34p pd=2.7u ps=2.7u $ 10 uA over 36 units gives a 0.28 uA LSB
+XMN_REF IB IB VSS VSS sg13_lv_nmos w=1u l=8u m=54 ad=0.34p as=0.34p pd=2.7u ps=2.7u $ 10 uA over 54 units, 1.5 mV a step against the pair's gm at tt
 
 * binary-weighted sinks plus one fixed unit
 XMN_U0 S0 IB VSS VSS sg13_lv_nmos w=1u l=8u m=1 ad=0.34p as=0.34p pd=2.7u ps=2.7u $ long unit for matching

@@ -37,6 +37,11 @@ module channel_ctrl (
     localparam int LONG_CLAMP  = 400;
     localparam int OVF_RESET   = 10;
 
+    // The comparator's noise filter delays its decision by about 35 cycles,
+    // so the count starts that much after RUN rises and zero charge still
+    // reads code 8 at the trim's centre.
+    localparam int COUNT_LAG   = 35;
+
     typedef enum logic [2:0] {
         IDLE, HOLD, RUNDOWN, DELAY, RESET, SETTLING
     } state_t;
@@ -108,7 +113,7 @@ module channel_ctrl (
 
     assign count_next = {1'b0, count} + 10'd1;
     assign count_step = count_next[8:0];
-    assign count_code = count[7:0];
+    assign count_code = 8'(count - 9'(COUNT_LAG));
 
     // Sequence the conversion and the resets
     always_comb begin
@@ -156,15 +161,15 @@ module channel_ctrl (
                     ovf_d = 1'b0;
                 end else if (cmp_now != cmp_start) begin
                     stop  = 1'b1;
-                    unf_d = 1'b0;
+                    unf_d = count < 9'(COUNT_LAG);
                     ovf_d = 1'b0;
-                end else if (count == 9'd255) begin
+                end else if (count == 9'(255 + COUNT_LAG)) begin
                     stop  = 1'b1;
                     unf_d = 1'b0;
                     ovf_d = 1'b1;
                 end
                 if (stop) begin
-                    code_d  = count_code;
+                    code_d  = unf_d ? 8'd0 : count_code;
                     state_d = DELAY;
                     count_d = '0;
                 end

@@ -114,12 +114,13 @@ def _log(codes, falls, pile=0.0):
 
 
 def test_schedule_spacing():
-    from transfer import schedule
-    print("hit spacing follows the nominal code")
+    from transfer import COUNT_LAG, schedule
+    print("hit spacing follows the nominal code and the count lag")
     times, stop = schedule(CHARGES)
     gaps = [later - earlier for earlier, later in zip(times, times[1:])]
-    assert gaps == pytest.approx([(565 + 8 + q + 30) * 10e-9 for q in CHARGES[:-1]])
-    assert stop == pytest.approx(times[-1] + (104 + 248 + 30) * 10e-9)
+    assert gaps == pytest.approx([(565 + COUNT_LAG + 8 + q + 30) * 10e-9 for q in CHARGES[:-1]])
+    assert stop == pytest.approx(times[-1] + (104 + COUNT_LAG + 248 + 30) * 10e-9)
+    assert COUNT_LAG > 0
 
 
 def test_judge_prints_inl(capsys):
@@ -156,15 +157,16 @@ def test_judge_rejects_pile_and_missing_code(capsys):
 
 
 def test_hole_stimulus_reverses_the_charge_and_sets_its_trim():
-    from transfer import TRIM_HOLES, stimulus
+    from transfer import stimulus
 
-    electrons, _ = stimulus([3.6, 240], holes=False, trim=19)
-    holes, _ = stimulus([3.6, 240], holes=True, trim=TRIM_HOLES)
+    electrons, _ = stimulus([3.6, 240], holes=False)
+    holes, _ = stimulus([3.6, 240], holes=True)
     assert "IHIT STRIP 0 PWL" in electrons and "IHIT 0 STRIP PWL" in holes
     assert "VPOL POLS 0 0" in electrons and "VPOL POLS 0 {vddd}" in holes
-    # 13 is 01101 from TRIM4 down
-    for bit, level in zip(range(4, -1, -1), ["0", "{vddd}", "{vddd}", "0", "{vddd}"]):
-        assert f"VTR{bit} TR{bit}S 0 {level}" in holes
+    for bit in range(4, -1, -1):
+        assert f"VTR{bit} TR{bit}S 0 {{vddd*bit(trim_h, {bit})}}" in holes
+        assert f"VTR{bit} TR{bit}S 0 {{vddd*bit(trim_e, {bit})}}" in electrons
+        assert "trim_h" not in electrons
 
 
 def test_unknown_argument_fails():

@@ -1,5 +1,6 @@
 # Tests of the pedestal count and trim pick
 
+import re
 import sys
 from pathlib import Path
 
@@ -7,7 +8,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
 
-from pedestal import GarbledInput, count_code, judge, pick, read_trials, trial_code  # noqa: E402
+from pedestal import GarbledInput, count_code, judge, pick, read_count_lag, read_trials, trial_code  # noqa: E402
 
 GOOD_LOG = """\
 trial_e_1_trim = 18
@@ -57,6 +58,38 @@ def test_count_overflow_and_negative():
         count_code(-0.5, 10)
     with pytest.raises(GarbledInput):
         count_code(float("nan"), 10)
+
+
+def test_count_lag():
+    # With a lag of 27 cycles a change 340 ns after RUN reads 35 - 27 = 8,
+    # and one inside the lag reads 0 (UNF).
+    print("count lag of the controller")
+    assert count_code(340, 10, 27) == 8
+    assert count_code(340.5, 10, 27) == 9
+    assert count_code(250, 10, 27) == 0
+    assert count_code(2800, 10, 27) == 254
+    assert count_code(2900, 10, 27) == 255
+    assert trial_code(340, 10, 27) == 8
+    with pytest.raises(GarbledInput):
+        count_code(340, 10, -1)
+
+
+def test_count_lag_from_rtl(tmp_path):
+    print("count lag read from the controller source")
+    assert read_count_lag() == 35
+    source = tmp_path / "ctrl.sv"
+    source.write_text("localparam int COUNT_LAG = 12;\n")
+    assert read_count_lag(source) == 12
+    source.write_text("localparam int COUNT_LAGS = 12;\n")
+    with pytest.raises(GarbledInput):
+        read_count_lag(source)
+
+
+def test_deck_lag_matches_rtl():
+    print("the pedestal deck's trim search counts with the controller's lag")
+    deck = (Path(__file__).resolve().parents[1] / "benches" / "pedestal.sp").read_text()
+    lags = [int(value) for value in re.findall(r"(?m)^let count_lag = (\d+)$", deck)]
+    assert lags == [read_count_lag()]
 
 
 def test_trial_code_markers():

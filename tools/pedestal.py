@@ -15,22 +15,40 @@ NO_CROSSING_DELAY = -2
 POLARITIES = ("e", "h")
 
 TRIAL_LINE = re.compile(r"^trial_([eh])_(\d+)_(trim|delay_ns) = (\S+)\s*$")
+RTL = Path(__file__).resolve().parents[1] / "rtl" / "channel_ctrl.sv"
+
+
+def read_count_lag(path=RTL):
+    """The controller's count lag in cycles, from its localparam."""
+    match = re.search(r"localparam\s+int\s+COUNT_LAG\s*=\s*(\d+)\s*;", Path(path).read_text())
+    if not match:
+        raise GarbledInput(f"{path} has no COUNT_LAG localparam")
+    return int(match[1])
 
 
 class GarbledInput(ValueError):
     pass
 
 
-def count_code(delay_ns, period_ns=PERIOD_NS):
-    """Code that the controller counts for a comparator change delay_ns after RUN rose."""
+def count_code(delay_ns, period_ns=PERIOD_NS, lag=0):
+    """Code that the controller counts for a comparator change delay_ns after RUN rose.
+
+    The count reaches ceil(delay/T) + 1 cycles; the code is that less the lag,
+    and 0 (UNF) where the change came within the lag.
+    """
     if not (math.isfinite(delay_ns) and math.isfinite(period_ns)) or period_ns <= 0:
         raise GarbledInput(f"cannot count a delay of {delay_ns} ns with a period of {period_ns} ns")
     if delay_ns < 0:
         raise GarbledInput(f"negative delay {delay_ns} ns")
-    return min(math.ceil(delay_ns / period_ns) + 1, OVERFLOW)
+    if lag < 0 or lag != int(lag):
+        raise GarbledInput(f"count lag {lag} is not a whole number of cycles")
+    count = math.ceil(delay_ns / period_ns) + 1
+    if count < lag:
+        return 0
+    return min(count - lag, OVERFLOW)
 
 
-def trial_code(delay_ns, period_ns=PERIOD_NS):
+def trial_code(delay_ns, period_ns=PERIOD_NS, lag=0):
     """Code for a delay as the deck prints it, where -1 is UNF and -2 no crossing."""
     if delay_ns == UNF_DELAY:
         return 0
@@ -38,7 +56,7 @@ def trial_code(delay_ns, period_ns=PERIOD_NS):
     # runs on past the end of the trial.
     if delay_ns == NO_CROSSING_DELAY:
         return OVERFLOW
-    return count_code(delay_ns, period_ns)
+    return count_code(delay_ns, period_ns, lag)
 
 
 def read_trials(text):
@@ -99,7 +117,7 @@ def pick(candidates, target=TARGET):
     return candidates[order[0]]
 
 
-def judge(text, period_ns=PERIOD_NS):
+def judge(text, period_ns=PERIOD_NS, lag=0):
     """Figures from the deck's log; raises GarbledInput where they cannot be formed."""
     trials = read_trials(text)
     figures = {}
@@ -107,7 +125,7 @@ def judge(text, period_ns=PERIOD_NS):
     for side in POLARITIES:
         codes = []
         for number, (trim, delay_ns) in enumerate(trials[side], 1):
-            code = trial_code(delay_ns, period_ns)
+            code = trial_code(delay_ns, period_ns, lag)
             print(f"trial {side} {number}: trim {trim}, delay {delay_ns:g} ns, code {code}", flush=True)
             if code == OVERFLOW:
                 raise GarbledInput(f"trial {side} {number} at trim {trim} reads code 255 "
@@ -133,7 +151,7 @@ def main():
     print(f"pedestal at {os.environ.get('SIGNOFF_CORNER', '?')}, seed {os.environ.get('SIGNOFF_SEED', '?')}: "
           f"reading {log}", flush=True)
     try:
-        figures = judge(log.read_text(errors="replace"))
+        figures = judge(log.read_text(errors="replace"), lag=read_count_lag())
     except GarbledInput as error:
         print(f"error: {error}")
         return 1

@@ -10,22 +10,23 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from inl import GarbledInput, linearity, read_codes  # noqa: E402
+from pedestal import read_count_lag  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 COSIM = ROOT / "build" / "rtl" / "channel_ctrl_cosim.vvp"
 
 CHARGES_FC = [3.6, 12, 48, 120, 240]
-TRIM_ELECTRONS = 19
-TRIM_HOLES = 13
 CLOCK = 10e-9
 
 # The power-up long reset, released at 2 us, ends busy near 9.0 us.
 FIRST_HIT = 9.4e-6
 
-# A conversion keeps busy high for about 562 clocks plus its code (hold 98,
-# clamp 160, settle 300 and the synchronisers). 565 rounds it up.
-BUSY_CLOCKS = 565
-HOLD_CLOCKS = 104
+# A conversion keeps busy high for about 562 clocks plus its count (hold 98,
+# clamp 160, settle 300 and the synchronisers), and the count is the code
+# plus the controller's lag. 565 rounds it up.
+COUNT_LAG = read_count_lag()
+BUSY_CLOCKS = 565 + COUNT_LAG
+HOLD_CLOCKS = 104 + COUNT_LAG
 MARGIN_CLOCKS = 30
 
 
@@ -47,15 +48,16 @@ def _us(seconds):
     return f"{seconds * 1e6:.4f}u"
 
 
-def stimulus(charges_fc, holes, trim):
-    """The deck's own sources: hits, trigger, polarity, test mode and trim."""
+def stimulus(charges_fc, holes):
+    """The deck's own sources: hits, trigger, polarity, test mode and the fixture's trim code."""
     times, stop = schedule(charges_fc)
     hit = " ".join(f"{_us(t)} 0 {_us(t + 1e-9)} {q / 20:.6g}u {_us(t + 20e-9)} {q / 20:.6g}u {_us(t + 21e-9)} 0"
                    for t, q in zip(times, charges_fc))
     trig = " ".join(f"{_us(t)} 0 {_us(t + 0.1e-9)} {{vddd}} {_us(t + 50e-9)} {{vddd}} {_us(t + 50.1e-9)} 0" for t in times)
     source = "0 STRIP" if holes else "STRIP 0"
     level = {0: "0", 1: "{vddd}"}
-    trims = "\n".join(f"VTR{bit} TR{bit}S 0 {level[trim >> bit & 1]}" for bit in range(4, -1, -1))
+    trim = "trim_h" if holes else "trim_e"
+    trims = "\n".join(f"VTR{bit} TR{bit}S 0 {{vddd*bit({trim}, {bit})}}" for bit in range(4, -1, -1))
     text = f"""
 * each charge as a 20 ns pulse
 IHIT {source} PWL(0 0 {hit})
@@ -166,7 +168,7 @@ def main(argv):
     if argv not in ([], ["--holes"]):
         raise SystemExit("usage: transfer.py [--holes]")
     holes = argv == ["--holes"]
-    name, trim, figure = ("holes", TRIM_HOLES, "inl_pct") if holes else ("electrons", TRIM_ELECTRONS, "inl_electrons_pct")
+    name, figure = ("holes", "inl_pct") if holes else ("electrons", "inl_electrons_pct")
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
         header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
@@ -175,7 +177,7 @@ def main(argv):
         raise SystemExit(f"error: {missing} is not set; run this bench through signoff") from None
 
     # Write the whole-channel deck
-    bench, stop = stimulus(CHARGES_FC, holes=holes, trim=trim)
+    bench, stop = stimulus(CHARGES_FC, holes=holes)
     deck = folder / "transfer.sp"
     deck.write_text("\n".join([
         f"Transfer: five {name} hits in one transient",
@@ -188,7 +190,7 @@ def main(argv):
     ]) + "\n")
     times, _ = schedule(CHARGES_FC)
     print(f"transfer of {name} at {corner}: hits of {', '.join(f'{q:g}' for q in CHARGES_FC)} fC at "
-          f"{', '.join(f'{t * 1e6:.2f}' for t in times)} us, trim {trim}, run to {stop * 1e6:.2f} us", flush=True)
+          f"{', '.join(f'{t * 1e6:.2f}' for t in times)} us, trim from the fixture, run to {stop * 1e6:.2f} us", flush=True)
 
     # Run ngspice once
     log = folder / "transfer.log"
