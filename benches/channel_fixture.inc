@@ -5,8 +5,7 @@
 .param vlogic={vddd}
 .func bit(x, n) {floor(x/pow(2, n)) - 2*floor(x/pow(2, n+1))}
 
-* trim codes of the typical corner, from the pedestal bench's search
-.param trim_e=15 trim_h=16
+.include $ROOT/benches/trim.inc
 
 * supplies from a ramp
 VDD VDD 0 PWL(0 0 1u {vdd})

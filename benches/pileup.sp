@@ -1,64 +1,79 @@
-Pileup: 3.6 fC alone, then 240 fC and 3.6 fC 10 us later, both polarities
-.include $ROOT/benches/channel_fixture.inc
+Pileup: 3.6 fC alone, then 240 fC and 3.6 fC 10 us later, without the clock
+.include $ROOT/benches/analog_fixture.inc
 
-* electrons first; the polarity change lands inside the third conversion, so its reset is the long one
-.param qs=3.6f ql=240f
-.param te1=9.2u te2=15.5u te3=25.5u t_pol=25.9u th1=34.1u th2=40.4u th3=50.4u
+* The controller's outputs are replayed from the operating point with the
+* amplifier in reset, as in benches/convert.sp. After the 240 fC hit, RUN
+* stops at its nominal count, then RST (30 ns), CLAMP (1.6 us) and TRACK
+* follow 20 ns later as the controller issues them; the 3.6 fC hit comes
+* 10 us after the large one. The run "alone" converts 3.6 fC with nothing
+* before it.
+.param pol=0 late=1 qs=3.6f ql=240f t_rel=0.3u t_hit=3.3u t_run={t_hit + 1.005u}
+.param t_stop={t_run + (8 + 240 + count_lag + 3)*10n} t_clr={t_stop + 20n}
+.param t_late={t_hit + 10u} t_run2={t_late + 1.005u}
 
-IHITE STRIP 0 PWL(0 0 {te1} 0 {te1+1n} {qs/20n} {te1+20n} {qs/20n} {te1+21n} 0
-+ {te2} 0 {te2+1n} {ql/20n} {te2+20n} {ql/20n} {te2+21n} 0
-+ {te3} 0 {te3+1n} {qs/20n} {te3+20n} {qs/20n} {te3+21n} 0)
-IHITH 0 STRIP PWL(0 0 {th1} 0 {th1+1n} {qs/20n} {th1+20n} {qs/20n} {th1+21n} 0
-+ {th2} 0 {th2+1n} {ql/20n} {th2+20n} {ql/20n} {th2+21n} 0
-+ {th3} 0 {th3+1n} {qs/20n} {th3+20n} {qs/20n} {th3+21n} 0)
-VVINJ VINJS 0 0.24
-VTESTS TESTS 0 0
-VTRIG TRIGS 0 PWL(0 0
-+ {te1} 0 {te1+0.1n} {vddd} {te1+50n} {vddd} {te1+50.1n} 0
-+ {te2} 0 {te2+0.1n} {vddd} {te2+50n} {vddd} {te2+50.1n} 0
-+ {te3} 0 {te3+0.1n} {vddd} {te3+50n} {vddd} {te3+50.1n} 0
-+ {th1} 0 {th1+0.1n} {vddd} {th1+50n} {vddd} {th1+50.1n} 0
-+ {th2} 0 {th2+0.1n} {vddd} {th2+50n} {vddd} {th2+50.1n} 0
-+ {th3} 0 {th3+0.1n} {vddd} {th3+50n} {vddd} {th3+50.1n} 0)
-VPOL POLS 0 PWL(0 0 {t_pol} 0 {t_pol+0.1n} {vddd})
-VTR4 TR4S 0 PWL(0 {vddd*bit(trim_e, 4)} {t_pol} {vddd*bit(trim_e, 4)} {t_pol+0.1n} {vddd*bit(trim_h, 4)})
-VTR3 TR3S 0 PWL(0 {vddd*bit(trim_e, 3)} {t_pol} {vddd*bit(trim_e, 3)} {t_pol+0.1n} {vddd*bit(trim_h, 3)})
-VTR2 TR2S 0 PWL(0 {vddd*bit(trim_e, 2)} {t_pol} {vddd*bit(trim_e, 2)} {t_pol+0.1n} {vddd*bit(trim_h, 2)})
-VTR1 TR1S 0 PWL(0 {vddd*bit(trim_e, 1)} {t_pol} {vddd*bit(trim_e, 1)} {t_pol+0.1n} {vddd*bit(trim_h, 1)})
-VTR0 TR0S 0 PWL(0 {vddd*bit(trim_e, 0)} {t_pol} {vddd*bit(trim_e, 0)} {t_pol+0.1n} {vddd*bit(trim_h, 0)})
+* hit currents: the large one only in the run with a late hit
+IHIT STRIP 0 PWL(0 0 {t_hit} 0 {t_hit+1n} {(1 - 2*pol)*(late*ql + (1 - late)*qs)/20n}
++ {t_hit+20n} {(1 - 2*pol)*(late*ql + (1 - late)*qs)/20n} {t_hit+21n} 0
++ {t_late} 0 {t_late+1n} {late*(1 - 2*pol)*qs/20n} {t_late+20n} {late*(1 - 2*pol)*qs/20n} {t_late+21n} 0)
+
+VTRK TRACKA 0 PWL(0 {vdd} {t_run} {vdd} {t_run+80p} 0 {t_clr} 0 {t_clr+80p} {vdd} {t_run2} {vdd} {t_run2+80p} 0)
+VRUN RUNA 0 PWL(0 0 {t_run} 0 {t_run+80p} {vdd} {t_stop} {vdd} {t_stop+80p} 0 {t_run2} 0 {t_run2+80p} {vdd})
+VRST RSTA 0 PWL(0 {vdd} {t_rel} {vdd} {t_rel+80p} 0 {t_clr} 0 {t_clr+80p} {vdd} {t_clr+30n} {vdd} {t_clr+30.08n} 0)
+VCLP CLAMPA 0 PWL(0 {vdd} {t_rel} {vdd} {t_rel+80p} 0 {t_clr} 0 {t_clr+80p} {vdd} {t_clr+1.6u} {vdd} {t_clr+1.60008u} 0)
+VINJA INJA 0 0
+VPRE PRECHA 0 0
+VPLQ POLQA 0 {pol*vdd}
+VTQ4 TQA4 0 {vdd*bit(pol*trim_h + (1 - pol)*trim_e, 4)}
+VTQ3 TQA3 0 {vdd*bit(pol*trim_h + (1 - pol)*trim_e, 3)}
+VTQ2 TQA2 0 {vdd*bit(pol*trim_h + (1 - pol)*trim_e, 2)}
+VTQ1 TQA1 0 {vdd*bit(pol*trim_h + (1 - pol)*trim_e, 1)}
+VTQ0 TQA0 0 {vdd*bit(pol*trim_h + (1 - pol)*trim_e, 0)}
+
+.csparam vdd_level={vdd}
+.csparam t_run_level={t_run}
+.csparam t_run2_level={t_run2}
+.csparam t_clr_level={t_clr}
 
 .control
-save v(codev) v(valid) v(xch.clamp) v(xch.xshp.x) v(xch.shout)
-tran 2n 52.1u 0 2n
+save v(cmpb) v(xshp.x) v(shout)
+set wr_singlescale
+let threshold = vdd_level/2
+let t0 = t_run_level
+let t2 = t_run2_level
+let t_pre = t_clr_level + 1.6u - 10n
+let t_alone = t0 + 1.6u
+let t_end = t2 + 1.6u
 
-* codes: isolated, large, late small; electrons then holes
-meas tran e_iso find v(codev) when v(valid)=0.6 fall=1
-meas tran e_big find v(codev) when v(valid)=0.6 fall=2
-meas tran e_late find v(codev) when v(valid)=0.6 fall=3
-meas tran h_iso find v(codev) when v(valid)=0.6 fall=4
-meas tran h_big find v(codev) when v(valid)=0.6 fall=5
-meas tran h_late find v(codev) when v(valid)=0.6 fall=6
-let pileup_error_lsb = max(abs(e_late - e_iso), abs(h_late - h_iso))
+foreach pol 0 1
+  if $pol = 0
+    set side = elec
+  else
+    set side = hole
+  end
 
-* voltage left on Cd, node X against the amplifier output, 10 ns before each clamp after a 240 fC hit opens
-let cd_left = v(xch.xshp.x) - v(xch.shout)
-meas tran rel_e when v(xch.clamp)=0.6 fall=3
-meas tran rel_h when v(xch.clamp)=0.6 fall=6
-let pre_e = rel_e - 10n
-let pre_h = rel_h - 10n
-meas tran cd_left_e find cd_left at=$&pre_e
-meas tran cd_left_h find cd_left at=$&pre_h
-let cd_left_e_mv = cd_left_e*1000
-let cd_left_h_mv = cd_left_h*1000
+  * 3.6 fC alone
+  alterparam pol = $pol
+  alterparam late = 0
+  reset
+  tran 2n $&t_alone 0 5n
+  wrdata cmp_{$side}_alone.txt v(cmpb)
+  echo "conversion {$side}_alone: t0 = $&t0 polarity = $pol threshold = $&threshold file = cmp_{$side}_alone.txt"
+  destroy all
 
-echo "code_iso_e = $&e_iso"
-echo "code_big_e = $&e_big"
-echo "code_late_e = $&e_late"
-echo "code_iso_h = $&h_iso"
-echo "code_big_h = $&h_big"
-echo "code_late_h = $&h_late"
-echo "pileup_error_lsb = $&pileup_error_lsb"
-echo "cd_left_e_mv = $&cd_left_e_mv"
-echo "cd_left_h_mv = $&cd_left_h_mv"
+  * 240 fC, then 3.6 fC 10 us later
+  alterparam late = 1
+  reset
+  tran 2n $&t_end 0 5n
+  wrdata cmp_{$side}_biglate.txt v(cmpb)
+  echo "conversion {$side}_big: t0 = $&t0 polarity = $pol threshold = $&threshold file = cmp_{$side}_biglate.txt"
+  echo "conversion {$side}_late: t0 = $&t2 polarity = $pol threshold = $&threshold file = cmp_{$side}_biglate.txt"
+
+  * Cd's node against the amplifier output, 10 ns before the clamp opens
+  let cd_left = v(xshp.x) - v(shout)
+  meas tran cd_{$side}_v find cd_left at=$&t_pre
+  let cd_mv = cd_{$side}_v*1000
+  echo "cd_before_release_{$side}_mv = $&cd_mv"
+  destroy all
+end
 .endc
 .end

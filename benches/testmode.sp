@@ -1,39 +1,54 @@
-Test mode: 48 fC injected against 48 fC external, electrons
-.include $ROOT/benches/channel_fixture.inc
+Test mode: 48 fC injected against 48 fC external, electrons, without the clock
+.include $ROOT/benches/analog_fixture.inc
 
-* the logic supply follows the analog supply in this bench
-.param vlogic={vdd}
+* The controller's outputs are replayed from the operating point with the
+* amplifier in reset, as in benches/convert.sp. In the run "injected" the
+* plate of Cinj rests at VINJ (INJ high) and steps to VSS 30 ns after the
+* trigger, when the controller accepts it. In the run "external" INJ stays
+* low and 48 fC arrives at the strip.
+.param injected=1 qin=48f t_rel=0.3u t_hit=3.3u t_step={t_hit + 30n} t_run={t_hit + 1.005u}
 
-* the injection converts first; TEST falls inside it, so its reset is the long one
-.param qin=48f
-.param t_inj=9.2u t_test=9.6u t_ext=18.4u
+IHIT STRIP 0 PULSE(0 {(1 - injected)*qin/20n} {t_hit} 1n 1n 19n 1)
+VINJA INJA 0 PWL(0 {injected*vdd} {t_step} {injected*vdd} {t_step+80p} 0)
+VTRK TRACKA 0 PWL(0 {vdd} {t_run} {vdd} {t_run+80p} 0)
+VRUN RUNA 0 PWL(0 0 {t_run} 0 {t_run+80p} {vdd})
+VRST RSTA 0 PWL(0 {vdd} {t_rel} {vdd} {t_rel+80p} 0)
+VCLP CLAMPA 0 PWL(0 {vdd} {t_rel} {vdd} {t_rel+80p} 0)
+VPRE PRECHA 0 0
+VPLQ POLQA 0 0
+VTQ4 TQA4 0 {vdd*bit(trim_e, 4)}
+VTQ3 TQA3 0 {vdd*bit(trim_e, 3)}
+VTQ2 TQA2 0 {vdd*bit(trim_e, 2)}
+VTQ1 TQA1 0 {vdd*bit(trim_e, 1)}
+VTQ0 TQA0 0 {vdd*bit(trim_e, 0)}
 
-VVINJ VINJS 0 0.24
-IHITE STRIP 0 PULSE(0 {qin/20n} {t_ext} 1n 1n 19n 1)
-VTESTS TESTS 0 PWL(0 {vlogic} {t_test} {vlogic} {t_test+0.1n} 0)
-VTRIG TRIGS 0 PWL(0 0 {t_inj} 0 {t_inj+0.1n} {vlogic} {t_inj+50n} {vlogic} {t_inj+50.1n} 0
-+ {t_ext} 0 {t_ext+0.1n} {vlogic} {t_ext+50n} {vlogic} {t_ext+50.1n} 0)
-VPOL POLS 0 0
-VTR4 TR4S 0 {vlogic*bit(trim_e, 4)}
-VTR3 TR3S 0 {vlogic*bit(trim_e, 3)}
-VTR2 TR2S 0 {vlogic*bit(trim_e, 2)}
-VTR1 TR1S 0 {vlogic*bit(trim_e, 1)}
-VTR0 TR0S 0 {vlogic*bit(trim_e, 0)}
+.csparam vdd_level={vdd}
+.csparam t_run_level={t_run}
 
 .control
-save v(codev) v(valid) v(busy) v(vinj)
-tran 2n 20.5u 0 2n
-meas tran code_inj find v(codev) when v(valid)=0.6 fall=1
-meas tran code_ext find v(codev) when v(valid)=0.6 fall=2
-let testmode_error_lsb = abs(code_inj - code_ext)
-meas tran busy_end when v(busy)=0.6 fall=2
-let busy_end_us = busy_end*1e6
-meas tran vinj_min min v(vinj) from=9u to=11u
-let vinj_sag_mv = (0.24 - vinj_min)*1000
-echo "code_inj = $&code_inj"
-echo "code_ext = $&code_ext"
-echo "testmode_error_lsb = $&testmode_error_lsb"
-echo "vinj_sag_mv = $&vinj_sag_mv"
-echo "busy_end_us = $&busy_end_us"
+save v(cmpb) v(vinj)
+set wr_singlescale
+let threshold = vdd_level/2
+let t0 = t_run_level
+let t_stop = t0 + 1.6u
+
+foreach injected 1 0
+  if $injected = 1
+    set run = injected
+  else
+    set run = external
+    alterparam injected = 0
+    reset
+  end
+  tran 2n $&t_stop 0 5n
+  wrdata cmp_{$run}.txt v(cmpb)
+  echo "conversion {$run}: t0 = $&t0 polarity = 0 threshold = $&threshold file = cmp_{$run}.txt"
+  if $injected = 1
+    meas tran vinj_min min v(vinj) from=3u to=$&t0
+    let vinj_sag_mv = (0.24 - vinj_min)*1000
+    echo "vinj_sag_mv = $&vinj_sag_mv"
+  end
+  destroy all
+end
 .endc
 .end

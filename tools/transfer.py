@@ -126,11 +126,13 @@ def channel_text(folder):
 
 
 def fixture_text(folder):
-    """benches/channel_fixture.inc with the channel inlined, so the deck needs no $ROOT."""
+    """benches/channel_fixture.inc with the channel and trim codes inlined, so the deck needs no $ROOT."""
     text = (ROOT / "benches" / "channel_fixture.inc").read_text()
     text, found = re.subn(r"(?m)^\.include \$ROOT/circuits/channel\.spice$", lambda _: channel_text(folder), text)
-    if found != 1 or "$ROOT" in text:
-        raise SystemExit("error: benches/channel_fixture.inc must include $ROOT/circuits/channel.spice once and name $ROOT nowhere else")
+    text, trims = re.subn(r"(?m)^\.include \$ROOT/benches/trim\.inc$", lambda _: (ROOT / "benches" / "trim.inc").read_text(), text)
+    if found != 1 or trims != 1 or "$ROOT" in text:
+        raise SystemExit("error: benches/channel_fixture.inc must include $ROOT/circuits/channel.spice and "
+                         "$ROOT/benches/trim.inc once each and name $ROOT nowhere else")
     return text
 
 
