@@ -39,7 +39,7 @@ XCSA IN CSAOUT CSAOUT VST RST RSTB INJ INJB VINJ PFOLD PCAS NCAS NICAS NSINK VDD
 XCSB IB_CSA PFOLD PCAS NCAS NICAS NSINK PRECH PRECHB VDD 0 csabias
 XSHP CSAOUT SHOUT VBL CLAMP CLAMPB POLQ POLQB IB_SHP VDD 0 shaper
 XHLD SHOUT HOLD TRACK TRACKB VDD 0 hold
-XRUN HOLD IRUN RUN POLQ POLQB VDD 0 rundown
+XRUN HOLD IRUN RUN POLQ POLQB PRECH PRECHB VDD 0 rundown
 XCMP HOLD VBL CMP TRIMP TRIMN POLQ POLQB IB_CMP VDD 0 comparator
 XDAC TQ0 TQ1 TQ2 TQ3 TQ4 TRIMP TRIMN IB_DAC VDD 0 trimdac
 XREF VST VBL VINJ POLQ POLQB PRECH PRECHB VDD 0 refs

@@ -80,7 +80,7 @@ XCSA IN CSAOUT CSAOUT VST RST RSTB INJ INJB VINJ PFOLD PCAS NCAS NICAS NSINK VDD
 XCSB IB_CSA PFOLD PCAS NCAS NICAS NSINK PRECH PRECHB VDD 0 csabias
 XSHP CSAOUT SHOUT VBL CLAMP CLAMPB POLQ POLQB IB_SHP VDD 0 shaper
 XHLD SHOUT HOLD TRACK TRACKB VDD 0 hold
-XRUN HOLD IRUN RUN POLQ POLQB VDD 0 rundown
+XRUN HOLD IRUN RUN POLQ POLQB PRECH PRECHB VDD 0 rundown
 XCMP HOLD VBL CMP TRIMP TRIMN POLQ POLQB IB_CMP VDD 0 comparator
 XDAC TQ0 TQ1 TQ2 TQ3 TQ4 TRIMP TRIMN IB_DAC VDD 0 trimdac
 XREF VST VBL VINJ POLQ POLQB PRECH PRECHB VDD 0 refs
@@ -128,7 +128,7 @@ CLN OUTN 0 5f
 * rundown alone, running into a level near the baseline
 * Its output current crosses a noiseless 1 ohm, so the voltage there reads
 * the current noise in A/rtHz.
-XRN RNO IRN RNON POLQ POLQB VDD 0 rundown
+XRN RNO IRN RNON POLQ POLQB PRECH PRECHB VDD 0 rundown
 IIRN VDD IRN 5u
 RIRN VDD IRN 1G
 RNIRN IRN NIRN 1Meg
@@ -249,6 +249,10 @@ foreach pol 0 1
   op
   let irun_ua = (v(rno) - v(rnl))*1e6
   echo "rundown_{$pn}_ua = $&irun_ua"
+
+  * comparator threshold against the baseline, which the rundown covers for zero charge
+  let offset_mv = (v(inpn) - v(cmn))*1000
+  echo "threshold_offset_{$pn}_mv = $&offset_mv"
 end
 echo "enc_e is formed by tools/enc.py, an estimate from .noise because the channel is clocked"
 .endc

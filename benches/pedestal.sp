@@ -22,7 +22,7 @@ RLSHP IB_SHP 0 50k
 
 * analog blocks
 XHLD SHOUT HOLD TRACK TRACKB VDD 0 hold
-XRUN HOLD IRUN RUN POLQ POLQB VDD 0 rundown
+XRUN HOLD IRUN RUN POLQ POLQB PRECH PRECHB VDD 0 rundown
 XCMP HOLD VBL CMP TRIMP TRIMN POLQ POLQB IB_CMP VDD 0 comparator
 XDAC TQ0 TQ1 TQ2 TQ3 TQ4 TRIMP TRIMN IB_DAC VDD 0 trimdac
 XREF VST VBL VINJ POLQ POLQB PRECH PRECHB VDD 0 refs

@@ -49,7 +49,7 @@ VP FB CSAOUT DC 0 AC 0
 IP 0 FB DC 0 AC 0
 XSHP CSAOUT SHOUT VBL CLAMP CLAMPB POLQ POLQB IB_SHP VDD 0 shaper
 XHLD SHOUT HOLD TRACK TRACKB VDD 0 hold
-XRUN HOLD IRUN RUN POLQ POLQB VDD 0 rundown
+XRUN HOLD IRUN RUN POLQ POLQB PRECH PRECHB VDD 0 rundown
 XCMP HOLD VBL CMP TRIMP TRIMN POLQ POLQB IB_CMP VDD 0 comparator
 XDAC TQ0 TQ1 TQ2 TQ3 TQ4 TRIMP TRIMN IB_DAC VDD 0 trimdac
 XREF VST VBL VINJ POLQ POLQB PRECH PRECHB VDD 0 refs

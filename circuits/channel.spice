@@ -9,7 +9,7 @@ XCSA IN CSAOUT CSAOUT VST RST RSTB INJ INJB VINJ PFOLD PCAS NCAS NICAS NSINK VDD
 XCSB IB_CSA PFOLD PCAS NCAS NICAS NSINK PRECH PRECHB VDD VSS csabias
 XSHP CSAOUT SHOUT VBL CLAMP CLAMPB POLQ POLQB IB_SHP VDD VSS shaper
 XHLD SHOUT HOLD TRACK TRACKB VDD VSS hold
-XRUN HOLD IRUN RUN POLQ POLQB VDD VSS rundown
+XRUN HOLD IRUN RUN POLQ POLQB PRECH PRECHB VDD VSS rundown
 XCMP HOLD VBL CMP TRIMP TRIMN POLQ POLQB IB_CMP VDD VSS comparator
 XDAC TQ0 TQ1 TQ2 TQ3 TQ4 TRIMP TRIMN IB_DAC VDD VSS trimdac
 XREF VST VBL VINJ POLQ POLQB PRECH PRECHB VDD VSS refs

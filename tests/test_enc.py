@@ -9,7 +9,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
 
 from enc import (GarbledInput, breakdown, clamp_noise, comparator_noise, integrate, read_spectrum,  # noqa: E402
-                 rundown_noise, source_path, term_of, worst)
+                 rundown_noise, rundown_window, source_path, term_of, worst)
 
 
 def log_grid(start, stop, per_decade=200):
@@ -131,3 +131,12 @@ def test_read_spectrum_fails_on_bad_files(tmp_path):
     good = tmp_path / "good.txt"
     good.write_text(" 1.0e+03  2.0e-08 \n 1.0e+04  1.0e-08 \n")
     assert read_spectrum(good) == ([1e3, 1e4], [[2e-8, 1e-8]])
+
+
+def test_rundown_window():
+    # 17 mV at 10 uA into 80 pF takes 136 ns
+    print("rundown window from the threshold offset")
+    assert rundown_window(-17e-3, 10e-6, 80e-12) == pytest.approx(136e-9)
+    assert rundown_window(17e-3, 20e-6, 80e-12) == pytest.approx(68e-9)
+    with pytest.raises(GarbledInput):
+        rundown_window(17e-3, 0, 80e-12)

@@ -7,14 +7,7 @@ import re
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-
-from pedestal import read_count_lag  # noqa: E402
-
 POLARITIES = ("elec", "hole")
-CLOCK_NS = 10.0
-PEDESTAL_CODES = 8
-ELECTRON = 1.602177e-19
 
 # Budget terms of the track-mode breakdown, first match wins. Keys are the
 # instance paths that ngspice gives each noise source, lower case.
@@ -207,7 +200,14 @@ def section(text, polarity):
     return match[1].splitlines()
 
 
-def polarity_terms(text, folder, polarity, lag):
+def rundown_window(offset, current, capacitance):
+    """Time the rundown takes from the held baseline to the comparator's threshold."""
+    if current <= 0 or capacitance <= 0:
+        raise GarbledInput("rundown current and hold capacitance must be positive")
+    return abs(offset) * capacitance / current
+
+
+def polarity_terms(text, folder, polarity):
     """Every term of one polarity, in e- rms, and the V rms figures behind them."""
     figures = read_figures(text)
     gain = need(figures, f"gain_{polarity}_uv_per_e") * 1e-6
@@ -227,7 +227,11 @@ def polarity_terms(text, folder, polarity, lag):
     volts, _ = comparator_noise(frequencies, output, inputs)
     result["comparator"] = volts / gain
 
-    window = (lag + PEDESTAL_CODES) * CLOCK_NS * 1e-9
+    # The charge that the rundown's noise leaves before the hold reaches the
+    # comparator's threshold moves the trip; zero charge is the shortest case.
+    window = rundown_window(need(figures, f"threshold_offset_{polarity}_mv") * 1e-3,
+                            abs(need(figures, f"rundown_{polarity}_ua")) * 1e-6, hold)
+    result["rundown window ns"] = window * 1e9
     frequencies, (current,) = read_spectrum(folder / f"rundown_{polarity}.txt")
     result["rundown"] = rundown_noise(frequencies, current, window, hold) / gain
 
@@ -261,13 +265,12 @@ def main():
         if not log.exists():
             raise GarbledInput(f"{log} is missing")
         text = log.read_text(errors="replace")
-        lag = read_count_lag()
         totals = {}
         for polarity in POLARITIES:
-            result = polarity_terms(text, folder, polarity, lag)
+            result = polarity_terms(text, folder, polarity)
             for name, value in result.items():
                 key = re.sub(r"[^a-z0-9]+", "_", name).strip("_")
-                suffix = "" if name == "track check" else "_e"
+                suffix = "" if name in ("track check", "rundown window ns") else "_e"
                 print(f"enc_{key}_{polarity}{suffix} = {value:.4g}")
             if not 0.95 <= result["track check"] <= 1.05:
                 raise GarbledInput(f"the {polarity} terms add to {result['track check']:.3f} of the track total")
