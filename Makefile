@@ -6,8 +6,9 @@ IVERILOG ?= iverilog
 
 RTL := rtl/channel_ctrl.sv
 COSIM := build/rtl/channel_ctrl_cosim.vvp
+CONFIGS := $(filter-out %.limits.toml,$(sort $(wildcard signoff/*.toml)))
 
-.PHONY: all rtl hit test pytest signoff pending results clean
+.PHONY: all rtl hit test pytest signoff pending results clean layout
 
 all: hit
 
@@ -17,14 +18,20 @@ $(COSIM): $(RTL) rtl/channel_ctrl_cosim.sv
 	mkdir -p $(dir $@)
 	$(IVERILOG) -g2012 -o $@ rtl/channel_ctrl_cosim.sv $(RTL)
 
+# The CSA core's GDS is rebuilt every time: it takes a second, and a fault patch must never meet a stale one.
+layout:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON) layout/csa.py
+
 hit: rtl
 	$(PYTHON) tools/hit.py
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
-	$(SIGNOFF) run signoff/channel.toml
+# Sign off every configuration, and fail at the end if any failed
+signoff: rtl layout
+	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
+	$(PYTHON) tools/ci_time.py || status=1; exit $$status
 
 pending:
 	@echo "Open items (signoff/pending):"
