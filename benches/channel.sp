@@ -4,7 +4,7 @@ Channel: an overflowing hit, 48 fC electrons 10 us later, polarity change, 48 fC
 * hits and event times
 * The polarity changes during the electron conversion, so its reset is the
 * long one, and the hole hit comes as BUSY falls after it.
-.param qin=48f qbig=300f
+.param qin=48f qbig=480f
 .param t_o=9.4u t_e=19.4u t_pol=20u t_h=28.5u
 
 IHITE STRIP 0 PWL(0 0 {t_o} 0 {t_o+1n} {qbig/20n} {t_o+20n} {qbig/20n} {t_o+21n} 0

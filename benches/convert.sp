@@ -23,6 +23,7 @@ VTQ1 TQA1 0 {vdd*bit(pol*trim_h + (1 - pol)*trim_e, 1)}
 VTQ0 TQA0 0 {vdd*bit(pol*trim_h + (1 - pol)*trim_e, 0)}
 
 .csparam vdd_level={vdd}
+.csparam charge_fc={qin*1e15}
 .csparam t_run_level={t_run}
 
 .control
@@ -30,7 +31,8 @@ save v(cmpb) v(hold) v(vbl)
 set wr_singlescale
 let threshold = vdd_level/2
 let t0 = t_run_level
-let t_stop = t0 + 1.6u
+let t_stop = t0 + (charge_fc + 8 + 60)*10n
+echo "charge_fc = $&charge_fc"
 
 foreach pol 0 1
   if $pol = 0

@@ -7,7 +7,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
 
-from clockless import GarbledInput, codes, convert_figures, pileup_figures, read_runs, trip_delay  # noqa: E402
+from clockless import GarbledInput, codes, convert_figures, pileup_figures, read_charge, read_runs, trip_delay  # noqa: E402
 from clockless import testmode_figures as injection_figures  # noqa: E402
 
 
@@ -72,3 +72,13 @@ def test_figures_pick_the_worse_side():
     assert injection_figures({"injected": 53, "external": 56})["testmode_error_lsb"] == 3
     with pytest.raises(GarbledInput):
         pileup_figures({"elec_alone": 12})
+
+
+def test_convert_nominal_follows_the_charge():
+    print("nominal code of 240 fC and a garbled charge line")
+    assert convert_figures({"elec": 246, "hole": 250}, 240)["code_error_lsb"] == 2
+    assert read_charge("charge_fc = 240\n") == 240
+    with pytest.raises(GarbledInput):
+        read_charge("charge_fc = many\n")
+    with pytest.raises(GarbledInput):
+        read_charge("")

@@ -101,9 +101,22 @@ def need(found, *tags):
     return [found[tag] for tag in tags]
 
 
-def convert_figures(found):
+def read_charge(text):
+    """Charge of the conversion bench's hits in fC."""
+    found = re.findall(r"(?m)^charge_fc = (\S+)\s*$", text)
+    if len(found) != 1:
+        raise GarbledInput(f"expected one charge_fc line, found {len(found)}")
+    try:
+        return float(found[0])
+    except ValueError:
+        raise GarbledInput(f"charge_fc '{found[0]}' is not a number") from None
+
+
+def convert_figures(found, charge_fc=48):
+    """Codes of both polarities against the nominal 8 + 1 code per fC."""
     elec, hole = need(found, "elec", "hole")
-    return {"code_elec": elec, "code_hole": hole, "code_error_lsb": max(abs(elec - 56), abs(hole - 56))}
+    nominal = 8 + charge_fc
+    return {"code_elec": elec, "code_hole": hole, "code_error_lsb": max(abs(elec - nominal), abs(hole - nominal))}
 
 
 def pileup_figures(found):
@@ -138,7 +151,9 @@ def main(argv):
     try:
         if not log.exists():
             raise GarbledInput(f"{log} is missing")
-        figures = FIGURES[argv[0]](codes(log.read_text(errors="replace"), folder, read_count_lag()))
+        text = log.read_text(errors="replace")
+        found = codes(text, folder, read_count_lag())
+        figures = convert_figures(found, read_charge(text)) if argv[0] == "convert" else FIGURES[argv[0]](found)
     except GarbledInput as error:
         print(f"error: {error}")
         return 1
