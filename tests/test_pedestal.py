@@ -123,6 +123,7 @@ def test_judge_good_log():
     print("figures from a log with a tie and UNF")
     assert judge(GOOD_LOG) == {
         "pedestal_error_lsb": 3,
+        "trim_margin_steps": 13,
         "trim_e": 18,
         "pedestal_e": 9,
         "pedestal_untrimmed_e": 9,

@@ -136,7 +136,9 @@ def judge(text, period_ns=PERIOD_NS, lag=0):
         figures[f"trim_{side}"] = trim
         figures[f"pedestal_{side}"] = code
         figures[f"pedestal_untrimmed_{side}"] = codes[0][1]
-    figures = {"pedestal_error_lsb": max(errors.values()), **figures}
+    # Steps left to the nearer end of the trim range, for the worse polarity
+    margin = min(min(figures[f"trim_{side}"], 31 - figures[f"trim_{side}"]) for side in POLARITIES)
+    figures = {"pedestal_error_lsb": max(errors.values()), "trim_margin_steps": margin, **figures}
     return figures
 
 

@@ -4,11 +4,13 @@ The channel converts the charge of one 10 pF silicon strip into an 8-bit Wilkins
 
 ## Operation
 
-You start a conversion with a rising edge on TRIG, timed with the hit. The controller holds the shaper's peak on the 40 pF hold capacitor 98 clock cycles later. It then switches the 5 uA rundown current onto the hold and counts clock cycles until the comparator sees the hold pass the baseline. The count is the code. For zero charge the comparator trips 8 codes beyond the baseline (the pedestal), so 48 fC gives code 56 and 240 fC gives code 248. The counter stops at 255 (OVF). When the comparator has already tripped as the rundown starts, the code is 0 and UNF is set.
+You start a conversion with a rising edge on TRIG, timed with the hit. The controller holds the shaper's peak on the 80 pF hold capacitor 98 clock cycles later. It then switches the rundown current (IRUN mirrored 1:2 on chip, 10 uA) onto the hold and counts clock cycles until the comparator sees the hold pass its threshold. The comparator averages its input noise over about 250 ns, so the count starts 35 cycles after the rundown (COUNT_LAG), and the trim code places the threshold so that zero charge reads code 8 (the pedestal). 48 fC then gives code 56 and 240 fC gives code 248. The code stops at 255 (OVF). When the comparator has already tripped as the rundown starts, or trips within the lag, the code is 0 and UNF is set.
 
-After each conversion the controller resets the amplifier (RST, 30 ns) and clamps the shaper to its baseline (CLAMP, 1.6 us). It then waits 3 us more before BUSY falls, so that the noise the clamp leaves on the coupling capacitor decays before the next hit is accepted. A full-scale conversion takes about 8.2 us, so hits 10 us apart are always converted. An idle timer resets the amplifier every 20 us when no hit arrives.
+After each conversion the controller resets the amplifier (RST, 30 ns) and clamps the shaper to its baseline (CLAMP, 1.6 us). It then waits 3 us more before BUSY falls, so that the noise the clamp leaves on the coupling capacitor decays before the next hit is accepted. After an overflow RST lasts 100 ns inside the same clamp, which clears the charge that a clipped hit leaves on the input. A full-scale or overflowing conversion keeps BUSY high for at most 8.6 us, so hits 10 us apart are always converted. An idle timer resets the amplifier every 20 us when no hit arrives.
 
-POL selects electrons (0) or holes (1). The controller takes POL, TEST and TRIM only inside a reset. A change of POL or TEST, the release of RST_N and an overflow each cause a long reset. It lasts 100 ns of RST, 4 us of CLAMP and 3 us of wait, and PRECH switches a low-impedance divider onto both reference strings throughout, so the start level and the baseline reach their new values before BUSY falls.
+A trigger that comes during the hold or the rundown has disturbed that conversion, and PILE is set with its code. A trigger that comes while the amplifier is being reset (the delay, RST, CLAMP or the wait) is discarded: the reset restarts, and LOST pulses for one cycle, so you can count the lost hits.
+
+POL selects electrons (0) or holes (1). The controller takes POL, TEST and TRIM only inside a reset. A change of POL or TEST and the release of RST_N each cause a long reset. It lasts 100 ns of RST, 4 us of CLAMP and 3 us of wait, and PRECH switches a low-impedance divider onto both reference strings throughout, so the start level and the baseline reach their new values before BUSY falls.
 
 In test mode (TEST = 1) a trigger steps the far plate of the on-chip 200 fF injection capacitor between VINJ and VSS. With VINJ = 0.24 V it injects 48 fC, which is converted like an external hit. The plate returns to its rest level during the reset.
 
@@ -19,7 +21,7 @@ In test mode (TEST = 1) a trigger steps the far plate of the on-chip 200 fF inje
 | IN | analog in | strip input |
 | VINJ | analog in | injection level for test mode (0.24 V gives 48 fC); 20 pF on chip |
 | IBIAS | current in | 10 uA bias reference |
-| IRUN | current in | 5 uA rundown reference; sets 0.125 V/us on the hold |
+| IRUN | current in | 5 uA rundown reference, mirrored 1:2; sets 0.125 V/us on the hold |
 | CLK | in | 100 MHz clock |
 | RST_N | in | asynchronous reset, active low; a long reset follows its release |
 | TRIG | in | starts a conversion (synchronised) |
@@ -30,7 +32,8 @@ In test mode (TEST = 1) a trigger steps the far plate of the on-chip 200 fF inje
 | VALID | out | one-cycle strobe with each result |
 | BUSY | out | conversion or reset under way |
 | OVF, UNF | out | count reached 255; comparator already past the threshold at the start |
-| PILE | out | a trigger arrived while BUSY |
+| PILE | out | a trigger arrived during this conversion's hold or rundown |
+| LOST | out | one-cycle pulse for each trigger discarded by a reset |
 | VDD, VDDD, VSS | supply | analog and logic supplies, ground |
 
 ## Levels

@@ -9,10 +9,22 @@ Each entry is a failure met while building the channel, with its cause and the f
 - **Fold-node resistance set by the input array.** The 16 input devices (L = 0.18 to 0.35 um) have 12 uS each of output conductance from drain-induced barrier lowering, so the fold node was 4 kohm and the gain stayed at 63 to 66 dB whatever their length. An NMOS cascode above the array now holds the array's drains near its own Vgs. Its gate comes from a replica stack, so it tracks the corners. It also takes the Miller capacitance off IN. Gain is now 66 to 69 dB over the corners.
 - **Dummy switch leaked through its gate.** A half-size dummy beside S1 held its gate at VDD with its channel on IN. At ff_hot, tunnelling through that 1 um2 of thin oxide put 1.8 nA onto IN, 18 times the strip leakage, and the output drooped 2.2 mV/us. The dummy is gone. S1 is now short (L = 0.18 um), so its channel charge moves the start level by only 4 to 9 mV, which the swing allows.
 - **Reset loop near instability.** In reset, S1 closes the loop straight onto the 10 pF strip. The series capacitance of output and input with S1's resistance, plus the fold-node pole, left 27 to 39 degrees of phase margin. A shorter, wider S1 (R times charge scales with L squared) helped. So did 40 uA in the output branch and a smaller output cascode, which raise the fold-node pole. The reset loop now has 50 to 58 degrees and amplifying mode 73 to 82.
+- **Filter drift after a long reset.** A filtered gate line relaxes at its gate leakage over the filter capacitance once PRECH stops bypassing it, and the CSA turns that into an output slope of about (C_in/Cf) x (G/gm_in) times as large, which the shaper turns into a baseline offset. With 29 thin-oxide folding units (1,900 um2 of gate, 4 to 10 nA at ff_hot) no practical capacitor met 20 V/s at the output. The folding source is now a small, strongly degenerated PMOS, so both its leakage and its G are small.
+- **Resistive folding source.** An rppd resistor alone as the folding source (no gate, no drift) left the fold node at 830 ohm against the output cascode's 1 kohm, so less than half of the signal current reached OUT and the open-loop gain fell to 34 to 50 dB. A folding source must stay high-impedance; the degenerated PMOS keeps r_o (1 + gm R_s).
+- **Floating PFOLD in the extracted core.** With the folding units removed the PFOLD port was open inside the core, and the extracted netlist stopped with a singular matrix. csabias drives the port in every version.
+- **Filter resistors leaking from their own gates.** A 0.15u/150u NMOS resistor with its gate at VDD put enough tunnelling current into its line at ff_hot to lift NSINK 77 mV and double the sink. The filter resistors are now gated from a level near their channel, in weak inversion.
+- **Filter capacitor to VDD on a 2 uA line.** At power-up the capacitor dragged PCAS to VDD and the CSA latched with OUT at 0. The filter capacitors of those lines go to VSS.
+- **Array gate leakage moved OUT in the stability bench.** 640 um2 of array gate leaks about 0.45 nA at ff_hot, which put OUT 0.3 to 0.45 V off VST through the bench's 1 Gohm servo, and the gain read low. The servo is now 10 Mohm.
 
 ## References
 
 - **Precharge divider off the main taps.** The precharge divider's end switches (about 100 and 54 ohm against its 12 kohm) left its taps 3.4 mV below the main VHI tap at tt. After every long reset VBL then relaxed by that much with a 3 us time constant, so the first conversion after a polarity change saw a drifting baseline. The switches are now four times wider, and the divider's end units are shortened by the switches' resistance. The shift is 0.02 mV at tt and within 1.3 mV at ss_cold and ff_hot, where the switches' resistance moves.
+
+## Hold and rundown
+
+- **Track-switch PMOS barely conducts at ss_cold.** With its body at VDD, a 100u/0.5u PMOS showed 3.7 Mohm at 0.6 V. The NMOS carries the switch there, and 120u/0.5u keeps it under 5 % of the 5 kohm track resistor up to 0.70 V.
+- **Rundown polarities 8 % apart at ff_hot.** The sink's gate filter was a thin-oxide NMOS with its gate at VDD, whose tunnelling current lifted the sink's gate. Both gate filters are now rppd (0.4 Mohm, no gate), and the two polarities agree within 1 %.
+- **Rundown noise over its window.** The 1:2 mirror passes four times the bench reference's shot noise, and the first filters (corner near 0.2 MHz) left 70 e- at ff_hot. The filters now sit near 40 kHz, and the output devices are 16 um long for a lower gm; the term is 24 to 31 e-.
 
 ## Shaper
 
@@ -25,6 +37,9 @@ Each entry is a failure met while building the channel, with its cause and the f
 - **Undecoupled bias lines** added about 80 uV of high-frequency noise. Each line now has 2 pF.
 - **Clamped loop at 41 degrees for holes.** With the clamp closed, the amplifier drives the 100 pF of Cd through the tie. A 560 ohm series resistor put the tie's zero above the output pole it must cancel, which left 41 to 42 degrees at every corner. A 1.5 kohm resistor puts the zero near the pole, giving 55 degrees or more. The tie is now about 1.6 kohm, above the 1 kohm of the plan. Cd still recharges with a time constant near 0.3 us within the 1.6 us clamp, and the baseline is back within 0.02 mV of its value 3.4 us after release. The noise that the clamp leaves on Cd rises by about 70 e- (the enc bench's clamp term).
 - **Oversized Cd tie switch** (80/160 um) injected about 400 fC onto Cd at release. A 50/100 um gate with 560 ohm in series replaced it.
+- **Wide single-finger devices.** A PMOS above about 20 um in one finger gave less current than a narrower one in this kit's models (64u/2u gave 4.6 uA where 5u/2u gave 4.5 uA). Every wide device is split into fingers of about 10 um.
+- **Peak came late behind the track pole.** The OTA's finite loop gain in the shaping band delayed the peak by about 0.2 us (1.23 us with tau = 0.56 us). The shaper is retimed to tau = 0.38 us with R2/R1 = 3.87, which puts the peak at the hold at 1.0 us with a gain near 1.
+- **Buffer loops at 5 to 38 degrees clamped** after the pair gm tripled. The buffer's compensation capacitors went from 1.5 to 6.1 pF.
 
 ## Comparator and trim DAC
 
@@ -33,6 +48,9 @@ Each entry is a failure met while building the channel, with its cause and the f
 - **Tail and source mirrors off by up to 20 %** through drain-induced barrier lowering. Unit devices of L = 8 um fixed it.
 - **Comparator noise over its share.** At about 40 ns of delay the comparator averages over 3 to 4 MHz, and its input noise there is 22 to 36 uV (120 to 156 e- at the hold) against the 10 uV of the plan. Reaching 10 uV at this delay needs 2 to 3 mS of input gm, more than the power budget allows. The next attempt narrows its bandwidth instead; the trim then absorbs the longer delay. This is part of the open enc row.
 - **Trim currents floating.** TRIMP and TRIMN first went nowhere inside the cell. They are now the folding nodes themselves.
+- **Charge-dependent delay of a slow comparator.** Narrowing the comparator's noise band means a delay of about 250 ns, much longer than the 80 ns pedestal ramp, and a comparator that starts near balance lags less than one that starts far away (193 ns at 10 mV, 199 ns at 60 mV in the first try). Node X now integrates the difference current with a gain near 60 dB, so it rests at a rail until the input is within a millivolt of the threshold, and a fixed offset of two bias units puts the threshold about 17 mV past the baseline in the rundown's direction, so even zero charge starts far from balance. The delay then varies by 1 to 2 ns with the charge for electrons and 9 to 15 ns for holes.
+- **Pedestal of 8 codes with a 250 ns delay.** No threshold trim can give code 8 when the comparator needs longer than the pedestal ramp, because the threshold would have to lie behind the held baseline (UNF). The controller now starts its count COUNT_LAG = 35 cycles after RUN rises, and the trim absorbs the rest (codes 15 and 16 at tt).
+- **Mirror noise into X.** The first narrow-band version had 4u/4u mirrors at X, whose 1/f noise gave 12 to 14 uV at the input. Mirrors of 8 um length lower it to about 7 to 9 uV, while the mirror poles stay fast enough that the delay does not remember the input's start.
 
 ## Controller and co-simulation
 
@@ -49,3 +67,14 @@ Each entry is a failure met while building the channel, with its cause and the f
 - **Cd residual read at the switching edge.** Reading node X against the shaper output as CLAMP crosses mid-supply gave -28 and -57 mV, because it includes the tie switch's own release kick. The pileup bench reads it 10 ns before the clamp opens, where it is under 0.1 mV.
 - **Test-mode run too short.** The external hit's conversion ends 0.56 us of rundown after its hold, which the first deck left out, so no second code came. The run now ends at 19.8 us.
 - **Parameter names that ngspice reads as functions.** `ln` (natural log) and `sgn` as .param names give expression errors or silent zeros. They are renamed.
+- **Per-device noise totals that do not add up.** In a .noise run whose input source has almost no gain to the output, ngspice printed per-device totals for the PSP devices that disagree with their own parts by orders of magnitude. The enc bench's breakdown is therefore checked in quadrature against onoise_total and must agree within 5 %; it does to 0.1 %.
+- **Bench runs that mostly wait for the clock.** A whole-channel transient costs about 20 CPU-seconds per simulated microsecond whatever the time step or tolerances, because the 100 MHz clock sets the time points. The pileup and test-mode benches now replay the controller's outputs with sources through the channel's kit buffers, as the pedestal bench does, and cost about a minute a corner instead of 15.
+- **Timestep too small on an ideal clamp source.** A 1 ns source driving the shaper's clamp switches directly stopped a transient. Every control line in the benches goes through the channel's own kit buffers.
+
+## CSA layout
+
+- **Notch on the input array's gate bars.** Each device's gate bar stopped 0.04 um short of the next, which gave 15 Metal1 spacing errors. The bars now overlap, and contacts start 0.2 um in from each end, so contacts on neighbouring bars stay 0.24 um apart.
+- **Dummies left floating.** The dummies' source bar did not reach their outer tie, so their gate and drain formed a separate net and LVS failed. The bar now reaches the tie.
+- **Drain drop landing on the gate drop.** With an even finger count the last drain stripe lies in the middle of the device, so the drain drop hit the gate drop on Metal2. Drains now drop to the right of each device and sources to the left.
+- **Via pads shorting tracks.** Via pads on neighbouring Metal3 tracks came 0.20 um apart. The vias onto tracks have no pads, since the track and the wire already enclose the cut.
+- **Coupling onto the fold node.** The first track order put FOLD next to FB, with 10 fF between them. IN and FOLD now sit between bias lines, and FB to FOLD is 3 fF.
