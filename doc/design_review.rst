@@ -132,3 +132,130 @@ far; the README's results table gives the figures.
      - blocks enc and stability
      - Both benches run both polarities and report the worse figure in each row.
      - enc and stability benches
+
+Review of the first cut
+-----------------------
+
+The first transistor cut was reviewed by its netlists, a per-device noise breakdown, the short
+benches at the crossings of the specified ranges and whole-channel cases that no bench held. Each
+finding is a repair of the second design. Figures in the last column come from the runs that the
+README's results table and doc/crossings.md name.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - N1
+     - The clamp term was the noise across the Cd tie, mostly buffer noise that the track term
+       already counts and that does not stay on Cd.
+     - blocks enc
+     - The enc bench takes the excess of the clamped over the shaping state of the voltage across
+       Cd, weighted by the pulse's tail where the first accepted hit is sampled. A seeded
+       transient (benches/clamp_check.sp) checks the method once; the comparison is in
+       doc/design-notes.md.
+     - enc bench, every corner
+   * - N2
+     - The CSA's gate lines were unfiltered and IBIAS was noiseless in the bench.
+     - blocks enc
+     - A csabias cell carries the CSA's reference branches with filtered, PRECH-bypassed gate
+       lines. IBIAS and IRUN carry their shot noise in the enc bench through bootstrapped
+       resistors, so the filters are judged against a real reference.
+     - enc bench (term "csa bias lines" and "bench references")
+   * - N3
+     - The shaper OTA's noise reached the hold with a noise gain of 1 up to a 1.25 MHz track pole.
+     - blocks enc
+     - A 5 kohm rppd track resistor into 80 pF sets a linear pole near 0.4 MHz, the shaper is
+       retimed so that the peak at the hold stays at 1 us, and the OTA carries more current.
+     - enc bench (term "shaper ota"), transfer bench
+   * - N4
+     - The input array's 1/f noise with 64 um2 of gate.
+     - blocks enc
+     - 320 um2 of gate in the 16 array devices, with the gate shot noise of the larger array
+       counted in the same term.
+     - enc bench (terms "input array" and "input array 1/f")
+   * - N5
+     - The comparator's 3 to 4 MHz band, integrated flat to f3.
+     - blocks enc
+     - The comparator's X node integrates with a pole near 0.1 MHz; the bench integrates its
+       output noise over the whole response and divides by the gain. The longer delay is absorbed
+       by a count lag of 35 cycles in the controller and the trim.
+     - enc bench (term "comparator"), pedestal bench
+   * - N6
+     - 48 fC electrons read 9 LSB off at ss, 1.08 V, 85 C with worst-case passives.
+     - blocks main_corners at a crossing
+     - Headroom for the OTA pair's load and the CSA's output branch; the case is kept as the row
+       main_crossings, a clockless conversion of 48 fC in both polarities at every combination of
+       1.08 and 1.32 V with -20 and 85 C at each locked corner.
+     - row main_crossings (benches/convert.sp)
+   * - N7
+     - A hit 10 us after an overflowing hit was lost, because an overflow started a long reset.
+     - blocks the rate
+     - An overflow only lengthens RST to 100 ns inside the normal clamp and wait; BUSY stays high
+       for at most 8.6 us.
+     - channel bench (480 fC, then 48 fC 10 us later); logic bench of the next stage
+   * - N8
+     - PILE marked the conversion after a lost hit, and a hit lost to a reset went unreported.
+     - costs data
+     - PILE marks the conversion during whose hold or rundown another trigger came; a trigger
+       discarded by a reset pulses the new output LOST.
+     - channel bench prints LOST; logic bench of the next stage
+   * - N9
+     - The rundown term was a shot-noise formula.
+     - minor
+     - The enc bench simulates the rundown's output current noise, with the bench reference's shot
+       noise, and integrates it over the time the rundown needs to reach the threshold. The 1:2
+       mirror's gates sit behind 40 kHz rppd filters.
+     - enc bench (term "rundown")
+   * - N10
+     - Whole-channel transients used 164 of the 180 CPU-minutes before the extracted CSA, faults,
+       logic, flow and power were added.
+     - blocks CI on 2 cores
+     - The pileup and test-mode benches replay the controller with sources through the channel's
+       kit buffers (about a minute a corner instead of 15); CI prints each bench's time.
+     - CI log (tools/ci_time.py), README's CI table
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - V1
+     - The budget's levers did not reach 193 e-, and the first cut's terms left 300 e- unexplained.
+     - blocks enc
+     - The enc bench prints every term of the budget, groups every noise source of the track-mode
+       run into one of them, and fails unless their quadrature sum is within 5 % of the total.
+     - enc bench (enc_track_check_*)
+   * - V2
+     - A comparator pole under 1 MHz makes the delay depend on the charge.
+     - blocks INL
+     - X clips at a rail within a millivolt of the threshold, and a fixed offset puts the
+       threshold 17 mV past the baseline, so every crossing starts from the same state; the count
+       lag absorbs the delay.
+     - transfer and inl_holes benches; benches/convert.sp
+   * - V3
+     - A 5 kohm track resistor is no larger than the switch at ss_cold.
+     - blocks INL at ss_cold
+     - A 120u/0.5u NMOS carries the switch at ss_cold, under 5 % of the resistor up to 0.70 V.
+     - transfer bench at ss_cold
+   * - V4
+     - A polarity change and power-up outran the long reset.
+     - already handled
+     - PRECH rises through every long reset, as built.
+     - channel bench
+   * - V5
+     - 240 fC ends within 13 mV of the CSA's range at ss, 1.08 V, -20 C with cmim 10 % low.
+     - costs margin
+     - Checked at that crossing in both polarities with the conversion bench at 240 fC.
+     - doc/crossings.md (convert240 at ss_cold_bcs)

@@ -40,6 +40,11 @@ Each entry is a failure met while building the channel, with its cause and the f
 - **Wide single-finger devices.** A PMOS above about 20 um in one finger gave less current than a narrower one in this kit's models (64u/2u gave 4.6 uA where 5u/2u gave 4.5 uA). Every wide device is split into fingers of about 10 um.
 - **Peak came late behind the track pole.** The OTA's finite loop gain in the shaping band delayed the peak by about 0.2 us (1.23 us with tau = 0.56 us). The shaper is retimed to tau = 0.38 us with R2/R1 = 3.87, which puts the peak at the hold at 1.0 us with a gain near 1.
 - **Buffer loops at 5 to 38 degrees clamped** after the pair gm tripled. The buffer's compensation capacitors went from 1.5 to 6.1 pF.
+- **NMOS OTA pair with 26 dB of first-stage gain.** The lv NMOS has a poor output resistance near weak inversion below 0.2 V of drain-source voltage, and the 1 um pair sat at 0.21 V, so electrons got 53 dB and 50.8 dB at ss, 1.08 V, 85 C (the case of finding N6). A 2 um pair at 80 um sits lower, and a 48 um output PMOS with a lower VSG lifts OGP; the gain is now 61 dB or more at every corner and crossing.
+- **Class-AB floating PMOS nearly off.** It carried 40 nA against 0.56 uA in the floating NMOS, so OGN hardly followed OGP and the output NMOS added no gain. Widening it from 2 to 6 um lets both output devices take part.
+- **Offset from unequal pair drains.** Lifting OGP left the pair's drains 60 mV apart, 2.3 mV of offset at the shaper output for electrons. A 100u/2u mirror load brings the diode's VSG near the output PMOS's, and the offset is 0.15 mV.
+- **Clamped loop at 38 to 42 degrees.** In clamp mode the OTA drives Cd through the tie, which adds an output pole near the crossover. A 2 kohm nulling resistor in series with each Miller capacitor puts a zero on that pole, giving 54.5 degrees or more everywhere.
+- **Peak gain 10 % apart between polarities.** The peak gain follows the OTA's bandwidth in the shaping band, and the NMOS pair's side was faster. Its Miller capacitor of 14.4 pF brings the two to 0.979 and 1.008, with the peak 30 to 40 ns later.
 
 ## Comparator and trim DAC
 
