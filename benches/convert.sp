@@ -2,17 +2,18 @@ Conversion: 48 fC of each polarity without the clock
 .include $ROOT/benches/analog_fixture.inc
 
 * The controller's outputs are replayed from the operating point with the
-* amplifier in reset: RST and CLAMP fall at 0.3 us, the hit comes 3 us later
-* as after the controller's wait, and TRACK falls and RUN rises 100 clocks
-* after it (synchroniser and nhold = 98). tools/clockless.py counts the
-* comparator's trip as the controller does.
-.param pol=0 qin=48f t_rel=0.3u t_hit=3.3u t_run={t_hit + 1.005u}
+* amplifier in reset: RST falls at 0.3 us and CLAMP 1.57 us later, as in the
+* controller's reset, the hit comes 3 us after that as after its wait, and
+* TRACK falls and RUN rises 100 clocks after the hit (synchroniser and
+* nhold = 98). tools/clockless.py counts the comparator's trip as the
+* controller does.
+.param pol=0 qin=48f t_rel=0.3u t_open={t_rel + 1.57u} t_hit={t_open + 3u} t_run={t_hit + 1.005u}
 
 IHIT STRIP 0 PULSE(0 {(1 - 2*pol)*qin/20n} {t_hit} 1n 1n 19n 1)
 VTRK TRACKA 0 PWL(0 {vdd} {t_run} {vdd} {t_run+80p} 0)
 VRUN RUNA 0 PWL(0 0 {t_run} 0 {t_run+80p} {vdd})
 VRST RSTA 0 PWL(0 {vdd} {t_rel} {vdd} {t_rel+80p} 0)
-VCLP CLAMPA 0 PWL(0 {vdd} {t_rel} {vdd} {t_rel+80p} 0)
+VCLP CLAMPA 0 PWL(0 {vdd} {t_open} {vdd} {t_open+80p} 0)
 VINJA INJA 0 0
 VPRE PRECHA 0 0
 VPLQ POLQA 0 {pol*vdd}
