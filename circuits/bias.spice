@@ -12,7 +12,7 @@ XMP0 PB PB VDD VDD sg13_lv_pmos w=16u l=4u ad=5.44p as=5.44p pd=32.68u ps=32.68u
 
 * block currents
 * 1:1 copies, 10 uA each into the blocks' own NMOS diodes; long L for a flat current over their levels
-XMP1 IB_CSA PB VDD VDD sg13_lv_pmos w=16u l=4u ad=5.44p as=5.44p pd=32.68u ps=32.68u
+XMP1 IB_CSA PB VDD VDD sg13_lv_pmos w=3.2u l=4u ad=1.09p as=1.09p pd=7.08u ps=7.08u
 XMP2 IB_SHP PB VDD VDD sg13_lv_pmos w=16u l=4u ad=5.44p as=5.44p pd=32.68u ps=32.68u
 XMP3 IB_CMP PB VDD VDD sg13_lv_pmos w=16u l=4u ad=5.44p as=5.44p pd=32.68u ps=32.68u
 XMP4 IB_DAC PB VDD VDD sg13_lv_pmos w=16u l=4u ad=5.44p as=5.44p pd=32.68u ps=32.68u

@@ -1,42 +1,53 @@
 * Switched-reset charge-sensitive amplifier
 
 * OUT and FB are the same net in the channel; the split lets a bench break the loop.
-* The gate lines PFOLD, PCAS, NCAS, NICAS and NSINK come from csabias.
+* The gate lines PFOLD, PCAS, NCAS, NICAS and NSINK arrive filtered from csabias.
 .subckt csa IN OUT FB VST RST RSTB INJ INJB VINJ PFOLD PCAS NCAS NICAS NSINK VDD VSS
 
 * input array
-* 16 x 16u/0.25u at about 16 uA each: gm/Id near 25, two fingers each for low gate resistance
-XMI1 DRN IN VSS VSS sg13_lv_nmos w=16u l=0.25u ng=2 ad=2.4p as=4.3p pd=17.2u ps=34.4u
-XMI2 DRN IN VSS VSS sg13_lv_nmos w=16u l=0.25u ng=2 ad=2.4p as=4.3p pd=17.2u ps=34.4u
-XMI3 DRN IN VSS VSS sg13_lv_nmos w=16u l=0.25u ng=2 ad=2.4p as=4.3p pd=17.2u ps=34.4u
-XMI4 DRN IN VSS VSS sg13_lv_nmos w=16u l=0.25u ng=2 ad=2.4p as=4.3p pd=17.2u ps=34.4u
-XMI5 DRN IN VSS VSS sg13_lv_nmos w=16u l=0.25u ng=2 ad=2.4p as=4.3p pd=17.2u ps=34.4u
-XMI6 DRN IN VSS VSS sg13_lv_nmos w=16u l=0.25u ng=2 ad=2.4p as=4.3p pd=17.2u ps=34.4u
-XMI7 DRN IN VSS VSS sg13_lv_nmos w=16u l=0.25u ng=2 ad=2.4p as=4.3p pd=17.2u ps=34.4u
-XMI8 DRN IN VSS VSS sg13_lv_nmos w=16u l=0.25u ng=2 ad=2.4p as=4.3p pd=17.2u ps=34.4u
-XMI9 DRN IN VSS VSS sg13_lv_nmos w=16u l=0.25u ng=2 ad=2.4p as=4.3p pd=17.2u ps=34.4u
-XMI10 DRN IN VSS VSS sg13_lv_nmos w=16u l=0.25u ng=2 ad=2.4p as=4.3p pd=17.2u ps=34.4u
-XMI11 DRN IN VSS VSS sg13_lv_nmos w=16u l=0.25u ng=2 ad=2.4p as=4.3p pd=17.2u ps=34.4u
-XMI12 DRN IN VSS VSS sg13_lv_nmos w=16u l=0.25u ng=2 ad=2.4p as=4.3p pd=17.2u ps=34.4u
-XMI13 DRN IN VSS VSS sg13_lv_nmos w=16u l=0.25u ng=2 ad=2.4p as=4.3p pd=17.2u ps=34.4u
-XMI14 DRN IN VSS VSS sg13_lv_nmos w=16u l=0.25u ng=2 ad=2.4p as=4.3p pd=17.2u ps=34.4u
-XMI15 DRN IN VSS VSS sg13_lv_nmos w=16u l=0.25u ng=2 ad=2.4p as=4.3p pd=17.2u ps=34.4u
-XMI16 DRN IN VSS VSS sg13_lv_nmos w=16u l=0.25u ng=2 ad=2.4p as=4.3p pd=17.2u ps=34.4u
+* 16 x 20u/1u, 320 um2 of gate: 1/f noise against the gate current's shot noise, which also grows with area
+XMI1 DRN IN VSS VSS sg13_lv_nmos w=20u l=1u ng=2 ad=3.0p as=5.4p pd=21.5u ps=43u
+XMI2 DRN IN VSS VSS sg13_lv_nmos w=20u l=1u ng=2 ad=3.0p as=5.4p pd=21.5u ps=43u
+XMI3 DRN IN VSS VSS sg13_lv_nmos w=20u l=1u ng=2 ad=3.0p as=5.4p pd=21.5u ps=43u
+XMI4 DRN IN VSS VSS sg13_lv_nmos w=20u l=1u ng=2 ad=3.0p as=5.4p pd=21.5u ps=43u
+XMI5 DRN IN VSS VSS sg13_lv_nmos w=20u l=1u ng=2 ad=3.0p as=5.4p pd=21.5u ps=43u
+XMI6 DRN IN VSS VSS sg13_lv_nmos w=20u l=1u ng=2 ad=3.0p as=5.4p pd=21.5u ps=43u
+XMI7 DRN IN VSS VSS sg13_lv_nmos w=20u l=1u ng=2 ad=3.0p as=5.4p pd=21.5u ps=43u
+XMI8 DRN IN VSS VSS sg13_lv_nmos w=20u l=1u ng=2 ad=3.0p as=5.4p pd=21.5u ps=43u
+XMI9 DRN IN VSS VSS sg13_lv_nmos w=20u l=1u ng=2 ad=3.0p as=5.4p pd=21.5u ps=43u
+XMI10 DRN IN VSS VSS sg13_lv_nmos w=20u l=1u ng=2 ad=3.0p as=5.4p pd=21.5u ps=43u
+XMI11 DRN IN VSS VSS sg13_lv_nmos w=20u l=1u ng=2 ad=3.0p as=5.4p pd=21.5u ps=43u
+XMI12 DRN IN VSS VSS sg13_lv_nmos w=20u l=1u ng=2 ad=3.0p as=5.4p pd=21.5u ps=43u
+XMI13 DRN IN VSS VSS sg13_lv_nmos w=20u l=1u ng=2 ad=3.0p as=5.4p pd=21.5u ps=43u
+XMI14 DRN IN VSS VSS sg13_lv_nmos w=20u l=1u ng=2 ad=3.0p as=5.4p pd=21.5u ps=43u
+XMI15 DRN IN VSS VSS sg13_lv_nmos w=20u l=1u ng=2 ad=3.0p as=5.4p pd=21.5u ps=43u
+XMI16 DRN IN VSS VSS sg13_lv_nmos w=20u l=1u ng=2 ad=3.0p as=5.4p pd=21.5u ps=43u
 
 * input cascode
 * holds the array's drains near its Vgs: no DIBL on the fold node and no Miller capacitance on IN
-XMIC FOLD NICAS DRN VSS sg13_lv_nmos w=64u l=0.25u ng=8 ad=8.2p as=9.6p pd=72u ps=82u
+XMIC FOLD NICAS DRN VSS sg13_lv_nmos w=64u l=0.5u ng=8 ad=8.2p as=9.6p pd=72u ps=82u
 
 * folding source
-* 29 reference units, 290 uA; the array takes what the output sink leaves
-XMPS FOLD PFOLD VDD VDD sg13_lv_pmos w=16u l=4u m=29 ad=5.44p as=5.44p pd=32.68u ps=32.68u
+* Four PMOS units over 1.06 kohm of rppd each, 0.1 V at 80 uA. The degeneration divides the gain from
+* PFOLD by about 2.3, so the line's noise and its leakage drift reach FOLD weakened. L = 0.5 um keeps
+* the units' output resistance up with only 0.18 V across them, at 192 um2 of gate in all.
+XMPS1 FOLD PFOLD PSRC1 VDD sg13_lv_pmos w=96u l=0.5u ng=16 ad=14.0p as=17.4p pd=52u ps=66u
+XRPS1 VDD PSRC1 VSS rppd w=2e-6 l=7.9e-6
+XMPS2 FOLD PFOLD PSRC2 VDD sg13_lv_pmos w=96u l=0.5u ng=16 ad=14.0p as=17.4p pd=52u ps=66u
+XRPS2 VDD PSRC2 VSS rppd w=2e-6 l=7.9e-6
+XMPS3 FOLD PFOLD PSRC3 VDD sg13_lv_pmos w=96u l=0.5u ng=16 ad=14.0p as=17.4p pd=52u ps=66u
+XRPS3 VDD PSRC3 VSS rppd w=2e-6 l=7.9e-6
+XMPS4 FOLD PFOLD PSRC4 VDD sg13_lv_pmos w=96u l=0.5u ng=16 ad=14.0p as=17.4p pd=52u ps=66u
+XRPS4 VDD PSRC4 VSS rppd w=2e-6 l=7.9e-6
 
 * output branch
-* wide cascode in weak inversion: small Vdsat under the fold node, OUT reaches VDD - 0.4 V
-XMPK OUT PCAS FOLD VDD sg13_lv_pmos w=24u l=0.5u ng=6 ad=3.4p as=4.7p pd=30u ps=36u
-* cascoded 40 uA sink: 2 x 0.1 V of headroom, so the loop still has gain at the reset level; 40 uA also lifts the fold-node pole
-XMNK OUT NCAS NSNK VSS sg13_lv_nmos w=16u l=0.5u ng=2 ad=2.4p as=4.3p pd=17.2u ps=34.4u
-XMNS NSNK NSINK VSS VSS sg13_lv_nmos w=8u l=2u m=4 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+* wide, long cascode in weak inversion: small Vdsat under the fold node and gain at both reset levels
+XMPK OUT PCAS FOLD VDD sg13_lv_pmos w=192u l=1u ng=16 ad=28.0p as=34.8p pd=104u ps=132u
+* 24 uA sink over 1.67 kohm of rppd (0.04 V); L = 2 um for output resistance with 0.2 V across the sink
+XMNK OUT NCAS NSNK VSS sg13_lv_nmos w=96u l=2u ng=8 ad=14.4p as=21.6p pd=103u ps=155u
+XMNS1 NSNK NSINK NSRC VSS sg13_lv_nmos w=8u l=2u ad=2.72p as=2.72p pd=16.68u ps=16.68u
+XMNS2 NSNK NSINK NSRC VSS sg13_lv_nmos w=8u l=2u ad=2.72p as=2.72p pd=16.68u ps=16.68u
+XRNS NSRC VSS VSS rppd w=2e-6 l=12.7e-6
 
 * compensation
 * 1 pF on the output: amplifying-loop crossover near 20 MHz, below the fold-node pole
