@@ -18,10 +18,12 @@
 
 * The including deck replays the controller's outputs with sources named
 * TRACKA RUNA RSTA CLAMPA INJA PRECHA POLQA TQA4 to TQA0, and its hits
-* with a current into STRIP. The buffers below are the channel's own.
+* with a current into STRIP. The buffers below are the channel's own. The
+* supply ramps up in 1 us, so the deck replays the controller's power-up
+* long reset too: RST until 5.6 us, CLAMP and PRECH until 6.1 us.
 
 * supply and bench references
-VDD VDD 0 {vdd}
+VDD VDD 0 PWL(0 0 1u {vdd})
 IIBIAS VDD IBIAS 10u
 RIBIAS VDD IBIAS 1G
 IIRUN VDD IRUN 5u

@@ -1,13 +1,12 @@
 Conversion: 48 fC of each polarity without the clock
 .include $ROOT/benches/analog_fixture.inc
 
-* The controller's outputs are replayed from the operating point with the
-* amplifier in reset: RST falls at 0.3 us and CLAMP 1.57 us later, as in the
-* controller's reset, the hit comes 3 us after that as after its wait, and
-* TRACK falls and RUN rises 100 clocks after the hit (synchroniser and
-* nhold = 98). tools/clockless.py counts the comparator's trip as the
-* controller does.
-.param pol=0 qin=48f t_rel=0.3u t_open={t_rel + 1.57u} t_hit={t_open + 3u} t_run={t_hit + 1.005u}
+* The controller's outputs are replayed from power-up: the long reset that
+* follows RST_N (RST until 5.6 us, CLAMP and PRECH until 6.1 us), the hit 3 us
+* after that as after the controller's wait, and TRACK falling and RUN rising
+* 100 clocks after the hit (synchroniser and nhold = 98). tools/clockless.py
+* counts the comparator's trip as the controller does.
+.param pol=0 qin=48f t_rel=5.6u t_open=6.1u t_hit={t_open + 3u} t_run={t_hit + 1.005u}
 
 IHIT STRIP 0 PULSE(0 {(1 - 2*pol)*qin/20n} {t_hit} 1n 1n 19n 1)
 VTRK TRACKA 0 PWL(0 {vdd} {t_run} {vdd} {t_run+80p} 0)
@@ -15,7 +14,7 @@ VRUN RUNA 0 PWL(0 0 {t_run} 0 {t_run+80p} {vdd})
 VRST RSTA 0 PWL(0 {vdd} {t_rel} {vdd} {t_rel+80p} 0)
 VCLP CLAMPA 0 PWL(0 {vdd} {t_open} {vdd} {t_open+80p} 0)
 VINJA INJA 0 0
-VPRE PRECHA 0 0
+VPRE PRECHA 0 PWL(0 {vdd} {t_open} {vdd} {t_open+80p} 0)
 VPLQ POLQA 0 {pol*vdd}
 VTQ4 TQA4 0 {vdd*bit(pol*trim_h + (1 - pol)*trim_e, 4)}
 VTQ3 TQA3 0 {vdd*bit(pol*trim_h + (1 - pol)*trim_e, 3)}

@@ -1,13 +1,13 @@
 Pileup: 3.6 fC alone, then 240 fC and 3.6 fC 10 us later, without the clock
 .include $ROOT/benches/analog_fixture.inc
 
-* The controller's outputs are replayed from the operating point with the
-* amplifier in reset, as in benches/convert.sp. After the 240 fC hit, RUN
+* The controller's outputs are replayed from power-up, as in
+* benches/convert.sp. After the 240 fC hit, RUN
 * stops at its nominal count, then RST (30 ns), CLAMP (1.6 us) and TRACK
 * follow 20 ns later as the controller issues them; the 3.6 fC hit comes
 * 10 us after the large one. The run "alone" converts 3.6 fC with nothing
 * before it.
-.param pol=0 late=1 qs=3.6f ql=240f t_rel=0.3u t_open={t_rel + 1.57u} t_hit={t_open + 3u} t_run={t_hit + 1.005u}
+.param pol=0 late=1 qs=3.6f ql=240f t_rel=5.6u t_open=6.1u t_hit={t_open + 3u} t_run={t_hit + 1.005u}
 .param t_stop={t_run + (8 + 240 + count_lag + 3)*10n} t_clr={t_stop + 20n}
 .param t_late={t_hit + 10u} t_run2={t_late + 1.005u}
 
@@ -21,7 +21,7 @@ VRUN RUNA 0 PWL(0 0 {t_run} 0 {t_run+80p} {vdd} {t_stop} {vdd} {t_stop+80p} 0 {t
 VRST RSTA 0 PWL(0 {vdd} {t_rel} {vdd} {t_rel+80p} 0 {t_clr} 0 {t_clr+80p} {vdd} {t_clr+30n} {vdd} {t_clr+30.08n} 0)
 VCLP CLAMPA 0 PWL(0 {vdd} {t_open} {vdd} {t_open+80p} 0 {t_clr} 0 {t_clr+80p} {vdd} {t_clr+1.6u} {vdd} {t_clr+1.60008u} 0)
 VINJA INJA 0 0
-VPRE PRECHA 0 0
+VPRE PRECHA 0 PWL(0 {vdd} {t_open} {vdd} {t_open+80p} 0)
 VPLQ POLQA 0 {pol*vdd}
 VTQ4 TQA4 0 {vdd*bit(pol*trim_h + (1 - pol)*trim_e, 4)}
 VTQ3 TQA3 0 {vdd*bit(pol*trim_h + (1 - pol)*trim_e, 3)}

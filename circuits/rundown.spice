@@ -26,14 +26,17 @@ XMP0 P0 PB VDD VDD sg13_lv_pmos w=16u l=16u ng=2 ad=3.04p as=5.44p pd=16.76u ps=
 * The 1:2 mirrors pass four times the reference's noise, the bench's shot
 * noise included, into the hold while the current flows. Each output gate
 * therefore sits behind 0.4 Mohm of rppd and 10 pF (corner near 40 kHz);
-* rppd has no gate to leak into the line. PRECH bypasses both during a long
-* reset, so they have settled at power-up.
+* rppd has no gate to leak into the line. Transmission gates on PRECH bypass
+* both during a long reset, so they have settled at power-up. A lone PMOS
+* barely conducts at the PMOS gate's level at 1.08 V and -20 C.
 XRRN IRUN NG VSS rppd w=0.5e-6 l=770e-6
 XCRN NG VSS cap_cmim w=81.6u l=81.6u
-XBRN IRUN PRECH NG VSS sg13_lv_nmos w=2u l=0.5u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XBRN IRUN PRECH NG VSS sg13_lv_nmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XBRNP IRUN PRECHB NG VDD sg13_lv_pmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XRRP PB PG VSS rppd w=0.5e-6 l=770e-6
 XCRP PG VDD cap_cmim w=81.6u l=81.6u
-XBRP PB PRECHB PG VDD sg13_lv_pmos w=2u l=0.5u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XBRP PB PRECHB PG VDD sg13_lv_pmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XBRPN PB PRECH PG VSS sg13_lv_nmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
 * sink for holes
 * two units of the input diode, 10 uA, same cascode, so the current stays twice IRUN over the hold's range

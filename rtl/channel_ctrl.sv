@@ -33,7 +33,9 @@ module channel_ctrl (
 
     localparam int SETTLE      = 300;
     localparam int IDLE_WAIT   = 2000;
-    localparam int LONG_RESET  = 10;
+    // A long reset holds RST for 3.5 us of its 4 us clamp, so the CSA's
+    // filtered bias lines settle with the amplifier in reset after power-up.
+    localparam int LONG_RESET  = 350;
     localparam int LONG_CLAMP  = 400;
     localparam int OVF_RESET   = 10;
 
