@@ -8,7 +8,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
 
-from enc import (GarbledInput, breakdown, clamp_noise, comparator_noise, integrate, read_spectrum,  # noqa: E402
+from enc import (GarbledInput, breakdown, input_devices, clamp_noise, comparator_noise, integrate, read_spectrum,  # noqa: E402
                  rundown_noise, rundown_window, source_path, term_of, worst)
 
 
@@ -140,3 +140,26 @@ def test_rundown_window():
     assert rundown_window(17e-3, 20e-6, 80e-12) == pytest.approx(68e-9)
     with pytest.raises(GarbledInput):
         rundown_window(17e-3, 0, 80e-12)
+
+
+def test_input_devices_by_gate():
+    print("the CSA's input array told by its gate net, schematic and extracted")
+    netlist = """.subckt csa IN OUT FB VDD VSS
+X5 drn IN VSS VSS sg13_lv_nmos w=10u l=1u
+X8 FB RST IN VSS sg13_lv_nmos w=8u l=0.18u
+X9 VSS IN drn VSS sg13_lv_nmos w=10u l=1u
+X11 IN injp cap_cmim l=11.5u w=11.5u
+.ends csa
+.subckt shaper IN OUT VDD VSS
+XMN_B1 BFP2 IN BTN VSS sg13_lv_nmos w=20u l=1u
+.ends shaper
+"""
+    assert input_devices(netlist) == {"xcsa.x5", "xcsa.x9"}
+    lines = ["onoise_total = 5e-5", "onoise_total_n.xcsa.x5.nsg13_lv_nmos = 3e-5",
+             "onoise_total_n.xcsa.x5.nsg13_lv_nmos_flicker = 1.8e-5", "onoise_total_n.xcsa.x8.nsg13_lv_nmos = 4e-5"]
+    _, terms = breakdown(lines, input_devices(netlist))
+    assert terms["input array 1/f"] == pytest.approx(1.8e-5)
+    assert terms["input array"] == pytest.approx(2.4e-5)
+    assert terms["csa core"] == pytest.approx(4e-5)
+    with pytest.raises(GarbledInput):
+        input_devices(netlist.replace(" IN VSS VSS", " OUT VSS VSS").replace("VSS IN drn", "VSS OUT drn"))

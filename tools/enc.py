@@ -73,11 +73,37 @@ def term_of(path):
     raise GarbledInput(f"no term for {path}")
 
 
-def breakdown(lines):
+def input_devices(netlist):
+    """Instance paths of the CSA's input array: the NMOS of subcircuit csa whose gate is IN.
+
+    The extracted core renames and splits its devices, so they are told by
+    their gate net rather than by name.
+    """
+    found, inside = set(), False
+    for line in netlist.splitlines():
+        fields = line.split()
+        if not fields:
+            continue
+        if fields[0].lower() == ".subckt":
+            inside = len(fields) > 1 and fields[1].lower() == "csa"
+            continue
+        if fields[0].lower() == ".ends":
+            inside = False
+            continue
+        if inside and fields[0][0] in "xXmM" and len(fields) > 5 and "nmos" in fields[5].lower() \
+                and fields[2].lower() == "in":
+            found.add("xcsa." + fields[0].lower())
+    if not found:
+        raise GarbledInput("the netlist has no CSA input device (an NMOS of csa with its gate on IN)")
+    return found
+
+
+def breakdown(lines, array=frozenset()):
     """Track-mode terms in V rms at the hold, from the 'print all' lines of the summary plot.
 
-    The input array is split into its 1/f part and the rest (channel thermal
-    and gate shot noise), from the per-source entries.
+    The input array (the paths in array, or names matching its term) is split
+    into its 1/f part and the rest (channel thermal and gate shot noise), from
+    the per-source entries.
     """
     total = None
     devices, flicker = {}, {}
@@ -105,7 +131,7 @@ def breakdown(lines):
     terms = {term: 0.0 for term, _ in TERMS}
     terms["input array 1/f"] = 0.0
     for path, power in devices.items():
-        term = term_of(path)
+        term = "input array" if path in array else term_of(path)
         if term == "input array":
             part = min(flicker.get(path, 0.0), power)
             terms["input array 1/f"] += part
@@ -217,7 +243,10 @@ def polarity_terms(text, folder, polarity):
     if gain <= 0:
         raise GarbledInput(f"hold gain of {polarity} is not positive")
 
-    total, terms = breakdown(section(text, polarity))
+    netlist = folder / "cells.spice"
+    if not netlist.exists():
+        raise GarbledInput(f"{netlist} is missing")
+    total, terms = breakdown(section(text, polarity), input_devices(netlist.read_text(errors="replace")))
     result = {f"track {term}": volts / gain for term, volts in terms.items()}
     result["track"] = total / gain
     quadrature = math.sqrt(sum(volts * volts for volts in terms.values()))
