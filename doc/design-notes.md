@@ -75,6 +75,7 @@ Each entry is a failure met while building the channel, with its cause and the f
 - **Per-device noise totals that do not add up.** In a .noise run whose input source has almost no gain to the output, ngspice printed per-device totals for the PSP devices that disagree with their own parts by orders of magnitude. The enc bench's breakdown is therefore checked in quadrature against onoise_total and must agree within 5 %; it does to 0.1 %.
 - **Bench runs that mostly wait for the clock.** A whole-channel transient costs about 20 CPU-seconds per simulated microsecond whatever the time step or tolerances, because the 100 MHz clock sets the time points. The pileup and test-mode benches now replay the controller's outputs with sources through the channel's kit buffers, as the pedestal bench does, and cost about a minute a corner instead of 15.
 - **Timestep too small on an ideal clamp source.** A 1 ns source driving the shaper's clamp switches directly stopped a transient. Every control line in the benches goes through the channel's own kit buffers.
+- **Clamp term checked against a seeded transient.** benches/clamp_check.sp drives the shaper and hold with one gaussian source (20 mV every 10 ns, 2.83 uV/rtHz, about 1000 times the devices' own noise) and, in .noise, with a noiseless 694.7-times copy of a 1 kohm resistor's thermal noise of the same density. Over 39 releases 4.6 us apart at tt, the voltage across Cd read 1.84 mV rms late in the shaping state against 2.13 mV from .noise, and 3.97 mV at the release against 4.16 mV. The excess that a release left at the hold 1 us later read 3.81 mV rms against the 3.56 mV that the enc bench's method predicts (the kept excess of 3.63 mV times the hold's response of 0.98 to a step at the buffer). With 39 samples the transient figures carry about 11 % of statistical spread, so the method agrees within it. The run used the shaper of the second pass (tools/clamp_check.py, run `signoff sim` of a scratch configuration holding only that bench).
 
 ## CSA layout
 
