@@ -17,7 +17,9 @@ XMDN OUT TRACKB OUT VSS sg13_lv_nmos w=60u l=0.5u ng=6 ad=11.4p as=14.4p pd=62.2
 XMDP OUT TRACK OUT VDD sg13_lv_pmos w=60u l=0.5u ng=6 ad=11.4p as=14.4p pd=62.28u ps=82.88u
 
 * hold capacitor
-* 80 pF for kT/C, and 0.125 V/us with the 10 uA rundown; eight 10 pF squares
+* 76 pF with the track switch and wiring: kT/C, and 1.31 mV a code with the
+* 10 uA rundown, so 240 fC (1.27 mV per fC at the hold) converts below 255
+* with its longer comparator delay; seven 10 pF squares and one of 4.5 pF
 XCH1 OUT VSS cap_cmim w=81.6e-6 l=81.6e-6
 XCH2 OUT VSS cap_cmim w=81.6e-6 l=81.6e-6
 XCH3 OUT VSS cap_cmim w=81.6e-6 l=81.6e-6
@@ -25,7 +27,7 @@ XCH4 OUT VSS cap_cmim w=81.6e-6 l=81.6e-6
 XCH5 OUT VSS cap_cmim w=81.6e-6 l=81.6e-6
 XCH6 OUT VSS cap_cmim w=81.6e-6 l=81.6e-6
 XCH7 OUT VSS cap_cmim w=81.6e-6 l=81.6e-6
-XCH8 OUT VSS cap_cmim w=81.6e-6 l=81.6e-6
+XCH8 OUT VSS cap_cmim w=54.8e-6 l=54.8e-6
 
 * wire load estimate
 Cw_IN IN VSS 0.1p

@@ -126,7 +126,7 @@ XMN_OM2 OPD OPD VSS VSS sg13_lv_nmos w=16u l=4u ng=2 ad=3.04p as=5.44p pd=16.76u
 XMP_OAS OGP PB VDD VDD sg13_lv_pmos w=1u l=2u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; 1 uA, small to limit offset and noise
 XMN_OAS OGN IB VSS VSS sg13_lv_nmos w=1u l=2u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; 1 uA
 XMP_OAB OGN VABP OGP VDD sg13_lv_pmos w=6u l=0.5u ad=2.04p as=2.04p pd=12.68u ps=12.68u ; wide enough to conduct with the NMOS pair on, so OGN follows OGP
-XMN_OAB OGP VABN OGN VSS sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; floating NMOS, replica XMN_ABN2
+XMN_OAB OGP VABN OGN VSS sg13_lv_nmos w=3u l=0.5u ad=1.02p as=1.02p pd=6.68u ps=6.68u ; floating NMOS, three replicas of XMN_ABN2, so OGP follows a falling OGN fast enough for a hole-mode rise
 
 * OTA output stage
 XMP_OO OAO OGP VDD VDD sg13_lv_pmos w=48u l=0.5u ng=5 ad=10.56p as=10.56p pd=59.8u ps=59.8u ; low VSG lifts OGP, giving the NMOS pair 0.3 V of drain-source voltage

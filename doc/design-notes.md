@@ -25,6 +25,7 @@ Each entry is a failure met while building the channel, with its cause and the f
 - **Track-switch PMOS barely conducts at ss_cold.** With its body at VDD, a 100u/0.5u PMOS showed 3.7 Mohm at 0.6 V. The NMOS carries the switch there, and 120u/0.5u keeps it under 5 % of the 5 kohm track resistor up to 0.70 V.
 - **Rundown polarities 8 % apart at ff_hot.** The sink's gate filter was a thin-oxide NMOS with its gate at VDD, whose tunnelling current lifted the sink's gate. Both gate filters are now rppd (0.4 Mohm, no gate), and the two polarities agree within 1 %.
 - **Rundown noise over its window.** The 1:2 mirror passes four times the bench reference's shot noise, and the first filters (corner near 0.2 MHz) left 70 e- at ff_hot. The filters now sit near 40 kHz, and the output devices are 16 um long for a lower gm; the term is 24 to 31 e-.
+- **240 fC overflowed at tt.** The CSA and shaper deliver 1.27 mV per fC at the hold and the comparator's delay is about 40 ns longer after a large hit, so with 80 pF (1.22 mV a code) 240 fC electrons counted past 255. The hold is now 76 pF in all (1.31 mV a code), and 240 fC reads 248 for electrons and 240 for holes in the conversion bench at tt.
 
 ## Shaper
 
@@ -45,6 +46,7 @@ Each entry is a failure met while building the channel, with its cause and the f
 - **Offset from unequal pair drains.** Lifting OGP left the pair's drains 60 mV apart, 2.3 mV of offset at the shaper output for electrons. A 100u/2u mirror load brings the diode's VSG near the output PMOS's, and the offset is 0.15 mV.
 - **Clamped loop at 38 to 42 degrees.** In clamp mode the OTA drives Cd through the tie, which adds an output pole near the crossover. A 2 kohm nulling resistor in series with each Miller capacitor puts a zero on that pole, giving 54.5 degrees or more everywhere.
 - **Peak gain 10 % apart between polarities.** The peak gain follows the OTA's bandwidth in the shaping band, and the NMOS pair's side was faster. Its Miller capacitor of 14.4 pF brings the two to 0.979 and 1.008, with the peak 30 to 40 ns later.
+- **Holes compressed 5 % at 240 fC.** In hole mode the OTA's PMOS pair drives OGN, and OGP follows it only through the floating NMOS of the class-AB pair, a 1u/0.5u device, so a large rising output was slew-limited: 240 fC read 275 mV at the hold against 294 mV from five times the 48 fC swing. A 3u/0.5u floating NMOS brings 240 fC to within 1 % of linear, and the shaper loops' margins rose to 63 degrees or more.
 
 ## Comparator and trim DAC
 
