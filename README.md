@@ -1,6 +1,6 @@
 # skimchargeadc
 
-skimchargeadc is a readout channel for one silicon strip on IHP SG13G2 at 1.2 V. It converts the charge of a 10 pF strip into an 8-bit Wilkinson code over 240 fC full scale, in either polarity, at 10^5 hits/s. A charge-sensitive amplifier (CSA) with a switched reset integrates the charge on a 0.8 pF capacitor. A CR-RC shaper follows it, and a track-and-hold of 80 pF behind a 5 kohm track resistor holds the peak 1 us after the hit. A 10 uA rundown current (the 5 uA reference mirrored 1:2) then runs the hold back past its baseline while a counter on the 100 MHz clock measures the time. A comparator with a 5-bit offset trim stops the count. A controller in SystemVerilog sequences the conversion, the resets and a charge-injection test mode.
+skimchargeadc is a readout channel for one silicon strip on IHP SG13G2 at 1.2 V. It converts the charge of a 10 pF strip into an 8-bit Wilkinson code over 240 fC full scale, in either polarity, at 10^5 hits/s. A charge-sensitive amplifier (CSA) with a switched reset integrates the charge on a 0.8 pF capacitor. A CR-RC shaper follows it, and a track-and-hold of 76 pF behind a 5 kohm track resistor holds the peak 1 us after the hit. A 10 uA rundown current (the 5 uA reference mirrored 1:2) then runs the hold back past its baseline while a counter on the 100 MHz clock measures the time. A comparator with a 5-bit offset trim stops the count. A controller in SystemVerilog sequences the conversion, the resets and a charge-injection test mode.
 
 The CSA resets through CMOS switches instead of a feedback resistor, so no resistor adds parallel noise. During reset one switch shorts the input to the output and a second charges the far plate of the feedback capacitor from a divider tap (VST). When the reset ends, the output therefore starts at 0.40 V for electrons and 0.70 V for holes, and the 0.3 V full-scale swing stays inside the output range at 1.08 V. The input is a folded cascode whose NMOS input is an array of 16 identical small devices, which keeps the gate resistance low.
 

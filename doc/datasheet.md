@@ -4,7 +4,7 @@ The channel converts the charge of one 10 pF silicon strip into an 8-bit Wilkins
 
 ## Operation
 
-You start a conversion with a rising edge on TRIG, timed with the hit. The controller holds the shaper's peak on the 80 pF hold capacitor 98 clock cycles later. It then switches the rundown current (IRUN mirrored 1:2 on chip, 10 uA) onto the hold and counts clock cycles until the comparator sees the hold pass its threshold. The comparator averages its input noise over about 250 ns, so the count starts 35 cycles after the rundown (COUNT_LAG), and the trim code places the threshold so that zero charge reads code 8 (the pedestal). 48 fC then gives code 56 and 240 fC gives code 248. The code stops at 255 (OVF). When the comparator has already tripped as the rundown starts, or trips within the lag, the code is 0 and UNF is set.
+You start a conversion with a rising edge on TRIG, timed with the hit. The controller holds the shaper's peak on the 76 pF hold capacitor 98 clock cycles later. It then switches the rundown current (IRUN mirrored 1:2 on chip, 10 uA) onto the hold and counts clock cycles until the comparator sees the hold pass its threshold. The comparator averages its input noise over about 250 ns, so the count starts 35 cycles after the rundown (COUNT_LAG), and the trim code places the threshold so that zero charge reads code 8 (the pedestal). 48 fC then gives code 56 and 240 fC gives code 248. The code stops at 255 (OVF). When the comparator has already tripped as the rundown starts, or trips within the lag, the code is 0 and UNF is set.
 
 After each conversion the controller resets the amplifier (RST, 30 ns) and clamps the shaper to its baseline (CLAMP, 1.6 us). It then waits 3 us more before BUSY falls, so that the noise the clamp leaves on the coupling capacitor decays before the next hit is accepted. After an overflow RST lasts 100 ns inside the same clamp, which clears the charge that a clipped hit leaves on the input. A full-scale or overflowing conversion keeps BUSY high for at most 8.6 us, so hits 10 us apart are always converted. An idle timer resets the amplifier every 20 us when no hit arrives.
 
@@ -44,6 +44,12 @@ In test mode (TEST = 1) a trigger steps the far plate of the on-chip 200 fF inje
 | CSA output during a hit | rises by Q/0.8 pF | falls by Q/0.8 pF |
 | Shaper baseline VBL | 7 VDD/12 | VDD/3 |
 | Rundown current into the hold | sourced | sunk |
+
+## Trim
+
+The trim code sets the comparator's threshold in steps of about 1.5 mV (1.2 codes) over 32 codes. Code 16 puts the threshold about 17 mV past the baseline in the rundown's direction, which with the count lag of 35 cycles gives a pedestal near 8 codes. You find the code for each chip and polarity on the tester: convert with no charge (or in test mode with VINJ at 0 V), and step TRIM until the code reads 8, then keep it for that polarity. A larger code raises the threshold, which lengthens the count for electrons and shortens it for holes. The controller takes TRIM only inside a reset, together with POL.
+
+The trim must cover the spread of the pedestal before trim. Over 20 fixed-seed mismatch samples of the hold, rundown, comparator and trim DAC at tt the untrimmed pedestal spreads from 7 to 10 codes, and the chosen codes stay 14 steps from the ends of the range (run `signoff sim signoff/channel.toml pedestal`, schematic). Across process, supply and temperature the pedestal at the typical code moves from 2 to 19 codes (doc/crossings.md), mostly through the comparator's delay, which grows by about 0.4 ns/K. The range leaves at least 9 steps of margin there too.
 
 ## Controller settings
 
