@@ -9,6 +9,10 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tools"))
+
+from hit import _toml  # noqa: E402
+
 FOLDER = ROOT / "build" / "crossings"
 CONFIG = FOLDER / "crossings.toml"
 TABLE = ROOT / "doc" / "crossings.md"
@@ -37,18 +41,6 @@ BENCHES = [
 ]
 
 FIGURE = re.compile(r"(?m)^([A-Za-z_]\w*) = (-?[0-9.eE+-]+)\s*$")
-
-
-def _toml(value):
-    if isinstance(value, bool):
-        return "true" if value else "false"
-    if isinstance(value, (int, float)):
-        return repr(value)
-    if isinstance(value, str):
-        return '"' + value.replace("\\", "\\\\").replace('"', '\\"') + '"'
-    if isinstance(value, list):
-        return "[" + ", ".join(map(_toml, value)) + "]"
-    raise ValueError(f"can't write {value!r} to TOML")
 
 
 def write_config():
