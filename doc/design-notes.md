@@ -64,6 +64,10 @@ Each entry is a failure met while building the channel, with its cause and the f
 - **Clock counted twice.** An adc_bridge with in_low below in_high gives an unknown state between them, and 0 to X to 1 is two rising edges in Verilog. The bridges now have one threshold at VDDD/2.
 - **Bits above 31 lost.** The Icarus shim carries at most 32 bits a port. The wrapper splits the inputs into din[10:0] and cfg[23:0].
 
+## Test mode
+
+- **Test mode off by up to 5 LSB at the process corners (stretch row testmode_process).** The injected charge is Cinj times VINJ, and Cinj is an absolute cap_cmim, whose value moves by 10 % at the worst- and best-case passive corners, while the external charge of the bench is exact. At ss_cold (cmim 10 % high) 0.24 V injects about 52.8 fC, about 5 codes above 48 fC; at ff_hot about 4 codes below. The ratio Cinj/Cf cancels in the gain but not in the comparison with an external charge. It is not mended in the circuit: the production tester calibrates VINJ per chip against a known external charge, or the datasheet quotes the injected charge with the cmim tolerance.
+
 ## Simulation
 
 - **Pedestal bench too slow with the controller in the loop.** Running the controller through d_cosim with its clock cost 5 to 8 CPU-minutes a mismatch sample, most of it the clock through the kit buffers and the controller's fixed waits, so 20 samples would take over two CPU-hours. The block bench now drives TRACK and RUN itself with no clock. It turns the comparator's trip time into a code with the controller's counting rule (code = ceil((t_cmp - t0)/T) + 1, from the two-stage synchroniser), in tools/pedestal.py with its tests. A sample costs about 4 CPU-seconds, and the codes agree with the controller-based bench within one code, always on the low side near a clock edge.
