@@ -188,9 +188,11 @@ README's results table and doc/crossings.md name.
    * - N6
      - 48 fC electrons read 9 LSB off at ss, 1.08 V, 85 C with worst-case passives.
      - blocks main_corners at a crossing
-     - Headroom for the OTA pair's load and the CSA's output branch; the case is kept as the row
-       main_crossings, a clockless conversion of 48 fC in both polarities at every combination of
-       1.08 and 1.32 V with -20 and 85 C at each locked corner.
+     - Headroom for the OTA pair's load (61 dB or more) and the CSA's output branch (70 dB or more);
+       the case is kept as the row main_crossings, a clockless conversion of 48 fC in both
+       polarities at every combination of 1.08 and 1.32 V with -20 and 85 C at each locked corner.
+       The N6 case reads within 6 LSB; the row misses at ff and -20 C (comparator delay) and is
+       listed.
      - row main_crossings (benches/convert.sp)
    * - N7
      - A hit 10 us after an overflowing hit was lost, because an overflow started a long reset.
@@ -216,7 +218,9 @@ README's results table and doc/crossings.md name.
        logic, flow and power were added.
      - blocks CI on 2 cores
      - The pileup and test-mode benches replay the controller with sources through the channel's
-       kit buffers (about a minute a corner instead of 15); CI prints each bench's time.
+       kit buffers (about a minute a corner instead of 15); CI prints each bench's time. The
+       extracted CSA made the controller's benches slower, and the whole CI used 231 CPU-minutes;
+       this stays open in signoff/pending (ci_time).
      - CI log (tools/ci_time.py), README's CI table
 
 Review of the revised plan
@@ -257,5 +261,6 @@ Review of the revised plan
    * - V5
      - 240 fC ends within 13 mV of the CSA's range at ss, 1.08 V, -20 C with cmim 10 % low.
      - costs margin
-     - Checked at that crossing in both polarities with the conversion bench at 240 fC.
+     - Checked at that crossing in both polarities with the conversion bench at 240 fC: 240 and
+       231 codes, 8 and 17 LSB short of 248; listed in signoff/pending (crossing_full_scale).
      - doc/crossings.md (convert240 at ss_cold_bcs)

@@ -32,6 +32,17 @@ def test_times_add_up_per_bench(tmp_path):
     assert lines[-1].startswith("all") and lines[-1].endswith("12.0 min")
 
 
+def test_command_runs_count(tmp_path):
+    print("a command bench's folder holds command.log")
+    spec = tmp_path / "spec"
+    folder = spec / "transfer" / "tt"
+    folder.mkdir(parents=True)
+    for name, when in (("transfer.sp", 0), ("command.log", 1800)):
+        (folder / name).write_text("x\n")
+        os.utime(folder / name, (when, when))
+    assert bench_times(spec) == {"transfer": (1, 1800.0)}
+
+
 def test_fault_runs_are_listed(tmp_path):
     print("a fault's reruns")
     config = tmp_path / "signoff" / "channel"

@@ -8,10 +8,10 @@ ROOT = Path(__file__).resolve().parents[1]
 
 
 def run_folders(spec):
-    """Every folder under spec/ that holds a run's log, with the bench it belongs to."""
-    for log in sorted(spec.rglob("run.log")):
-        bench = log.relative_to(spec).parts[0]
-        yield bench, log.parent
+    """Every folder under spec/ that holds a deck's or a command's log, with the bench it belongs to."""
+    logs = sorted(set(spec.rglob("run.log")) | set(spec.rglob("command.log")))
+    for folder in sorted({log.parent for log in logs}):
+        yield folder.relative_to(spec).parts[0], folder
 
 
 def run_seconds(folder):

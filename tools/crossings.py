@@ -77,9 +77,10 @@ def run(bench, corner):
         if (folder / name).exists():
             figures.update(dict(FIGURE.findall((folder / name).read_text(errors="replace"))))
     print(f"{bench} at {corner}: {len(figures)} figures, exit {done.returncode}", flush=True)
-    if not figures:
-        text = (done.stdout + done.stderr).strip()
-        return {"error": text.splitlines()[-1] if text else f"exit {done.returncode}"}
+    if done.returncode != 0 or not figures:
+        lines = [line for line in (done.stdout + done.stderr).splitlines() if line.startswith(f"{bench} {corner}:")]
+        reason = lines[0].split(":", 1)[1].strip() if lines else f"exit {done.returncode}"
+        return {"error": reason.replace("|", "/")[:160]}
     return figures
 
 
