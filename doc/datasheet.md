@@ -49,7 +49,7 @@ In test mode (TEST = 1) a trigger steps the far plate of the on-chip 200 fF inje
 
 The trim code sets the comparator's threshold in steps of about 1.5 mV (1.2 codes) over 32 codes. Code 16 puts the threshold about 17 mV past the baseline in the rundown's direction, which with the count lag of 35 cycles gives a pedestal near 8 codes. You find the code for each chip and polarity on the tester: convert with no charge (or in test mode with VINJ at 0 V), and step TRIM until the code reads 8, then keep it for that polarity. A larger code raises the threshold, which lengthens the count for electrons and shortens it for holes. The controller takes TRIM only inside a reset, together with POL.
 
-The trim must cover the spread of the pedestal before trim. Over 20 fixed-seed mismatch samples of the hold, rundown, comparator and trim DAC at tt the untrimmed pedestal spreads from 7 to 10 codes, and the chosen codes stay 14 steps from the ends of the range (run `signoff sim signoff/channel.toml pedestal`, schematic). Across process, supply and temperature the pedestal at the typical code moves from 2 to 19 codes (doc/crossings.md), mostly through the comparator's delay, which grows by about 0.4 ns/K. The range leaves at least 9 steps of margin there too.
+The trim must cover the spread of the pedestal before trim. Over 20 fixed-seed mismatch samples of the hold, rundown, comparator and trim DAC at tt the untrimmed pedestal spreads from 7 to 10 codes, and the chosen codes stay 14 steps from the ends of the range (run `signoff sim signoff/channel.toml pedestal`, schematic). Across process, supply and temperature the pedestal at the typical code moves from 1 to 17 codes (doc/crossings.md, schematic), mostly through the comparator's delay, which grows by about 0.4 ns/K. The range leaves at least 9 steps of margin there too.
 
 ## Controller settings
 
