@@ -10,7 +10,7 @@ After each conversion the controller resets the amplifier (RST, 30 ns) and clamp
 
 A trigger that comes during the hold or the rundown has disturbed that conversion, and PILE is set with its code. A trigger that comes while the amplifier is being reset (the delay, RST, CLAMP or the wait) is discarded: the reset restarts, and LOST pulses for one cycle, so you can count the lost hits.
 
-POL selects electrons (0) or holes (1). The controller takes POL, TEST and TRIM only inside a reset. A change of POL or TEST and the release of RST_N each cause a long reset. It lasts 100 ns of RST, 4 us of CLAMP and 3 us of wait, and PRECH switches a low-impedance divider onto both reference strings throughout, so the start level and the baseline reach their new values before BUSY falls.
+POL selects electrons (0) or holes (1). The controller takes POL, TEST and TRIM only inside a reset. A change of POL or TEST and the release of RST_N each cause a long reset. It lasts 3.5 us of RST, 4 us of CLAMP and 3 us of wait. PRECH switches a low-impedance divider onto both reference strings and bypasses the filters of the CSA's bias lines and the rundown's gates throughout, so the start level, the baseline and the bias lines reach their values while the amplifier is still in reset.
 
 In test mode (TEST = 1) a trigger steps the far plate of the on-chip 200 fF injection capacitor between VINJ and VSS. With VINJ = 0.24 V it injects 48 fC, which is converted like an external hit. The plate returns to its rest level during the reset.
 
