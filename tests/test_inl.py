@@ -107,53 +107,39 @@ def test_read_codes_missing():
         linearity(CHARGES, read_codes(text, 5))
 
 
-def _log(codes, falls, pile=0.0):
-    lines = [f"code_{index} = {code}" for index, code in enumerate(codes, 1)]
-    lines += [f"busy_fall_{index} = {fall}" for index, fall in enumerate(falls, 1)]
-    return "\n".join(lines + [f"pile_max_v = {pile}"]) + "\n"
-
-
 def test_schedule_spacing():
-    from transfer import COUNT_LAG, schedule
+    from transfer import CLAMP_TIME, CLEAR_DELAY, CLOCK, COUNT_LAG, HOLD_TIME, NEXT_HIT, RUN_MARGIN, schedule
     print("hit spacing follows the nominal code and the count lag")
-    times, stop = schedule(CHARGES)
-    gaps = [later - earlier for earlier, later in zip(times, times[1:])]
-    assert gaps == pytest.approx([(565 + COUNT_LAG + 8 + q + 30) * 10e-9 for q in CHARGES[:-1]])
-    assert stop == pytest.approx(times[-1] + (104 + COUNT_LAG + 248 + 30) * 10e-9)
+    events, stop = schedule(CHARGES)
+    gaps = [later["hit"] - earlier["hit"] for earlier, later in zip(events, events[1:])]
+    fixed = HOLD_TIME + RUN_MARGIN + CLEAR_DELAY + CLAMP_TIME + NEXT_HIT
+    assert gaps == pytest.approx([fixed + (COUNT_LAG + 8 + q) * CLOCK for q in CHARGES[:-1]])
+    assert events[4]["run"] - events[4]["hit"] == pytest.approx(1.005e-6)
+    assert events[4]["stop"] - events[4]["run"] == pytest.approx((COUNT_LAG + 248 + 3) * CLOCK)
+    assert stop > events[4]["stop"]
     assert COUNT_LAG > 0
 
 
 def test_judge_prints_inl(capsys):
-    from transfer import judge, schedule
-    print("a whole sequence")
-    times, _ = schedule(CHARGES)
-    falls = [9.2e-6] + [time - 0.3e-6 for time in times[1:]]
-    assert judge(_log([12, 20, 56, 128, 248], falls), CHARGES, times, "inl_pct") == 0
+    from transfer import judge
+    print("five codes")
+    found = {"q1": 12, "q2": 20, "q3": 56, "q4": 128, "q5": 248}
+    assert judge(found, CHARGES, "inl_pct") == 0
     assert "inl_pct = 0.1049" in capsys.readouterr().out
+    found["q3"] = 59
+    assert judge(found, CHARGES, "inl_pct") == 0
+    out = capsys.readouterr().out
+    assert "inl_pct = 0.9101" in out
 
 
-def test_judge_rejects_hit_while_busy(capsys):
-    from transfer import judge, schedule
-    print("a hit before busy fell, then a missing busy fall")
-    times, _ = schedule(CHARGES)
-    falls = [9.2e-6] + [time - 0.3e-6 for time in times[1:]]
-    falls[3] = times[3] + 0.1e-6
-    assert judge(_log([12, 20, 56, 128, 248], falls), CHARGES, times, "inl_pct") == 1
-    assert "hit 4" in capsys.readouterr().out
-    assert judge(_log([12, 20, 56, 128, 248], falls[:2] + [-1] + falls[3:]), CHARGES, times, "inl_pct") == 1
-    assert "hit 3" in capsys.readouterr().out
-
-
-def test_judge_rejects_pile_and_missing_code(capsys):
-    from transfer import judge, schedule
-    print("PILE high, then a code missing")
-    times, _ = schedule(CHARGES)
-    falls = [9.2e-6] + [time - 0.3e-6 for time in times[1:]]
-    assert judge(_log([12, 20, 56, 128, 248], falls, pile=1.2), CHARGES, times, "inl_pct") == 1
-    assert "PILE" in capsys.readouterr().out
-    assert judge(_log([12, 20, 56, 128, -1], falls), CHARGES, times, "inl_pct") == 1
+def test_judge_rejects_missing_and_underflow(capsys):
+    from transfer import judge
+    print("a code missing, then an underflow")
+    assert judge({"q1": 12, "q2": 20, "q3": 56, "q4": 128}, CHARGES, "inl_pct") == 1
     assert "point 5" in capsys.readouterr().out
-    assert "inl_pct =" not in capsys.readouterr().out
+    assert judge({"q1": 0, "q2": 20, "q3": 56, "q4": 128, "q5": 248}, CHARGES, "inl_pct") == 1
+    out = capsys.readouterr().out
+    assert "underflow" in out and "inl_pct =" not in out
 
 
 def test_hole_stimulus_reverses_the_charge_and_sets_its_trim():
@@ -161,11 +147,12 @@ def test_hole_stimulus_reverses_the_charge_and_sets_its_trim():
 
     electrons, _ = stimulus([3.6, 240], holes=False)
     holes, _ = stimulus([3.6, 240], holes=True)
-    assert "IHIT STRIP 0 PWL" in electrons and "IHIT 0 STRIP PWL" in holes
-    assert "VPOL POLS 0 0" in electrons and "VPOL POLS 0 {vddd}" in holes
+    assert " 0.18u " in electrons and " -0.18u " not in electrons
+    assert " -0.18u " in holes and " -12u " in holes
+    assert "VPLQ POLQA 0 {0*vdd}" in electrons and "VPLQ POLQA 0 {1*vdd}" in holes
     for bit in range(4, -1, -1):
-        assert f"VTR{bit} TR{bit}S 0 {{vddd*bit(trim_h, {bit})}}" in holes
-        assert f"VTR{bit} TR{bit}S 0 {{vddd*bit(trim_e, {bit})}}" in electrons
+        assert f"VTQ{bit} TQA{bit} 0 {{vdd*bit(trim_h, {bit})}}" in holes
+        assert f"VTQ{bit} TQA{bit} 0 {{vdd*bit(trim_e, {bit})}}" in electrons
         assert "trim_h" not in electrons
 
 
