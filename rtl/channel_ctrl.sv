@@ -97,9 +97,13 @@ module channel_ctrl (
     // Select reset and clamp widths
     // After an overflow only RST is lengthened, inside the normal clamp, so
     // the dead time of a clipped hit stays under 10 us.
-    function automatic logic [8:0] reset_width(logic long_mode, logic ovf_mode);
+    // In test mode RST lasts at least 2 cycles, so the injection plate
+    // returns while the amplifier is still in reset.
+    function automatic logic [8:0] reset_width(logic long_mode, logic ovf_mode, logic test_mode, logic [3:0] setting);
         logic [8:0] width;
-        width = {5'd0, rwid};
+        width = {5'd0, setting};
+        if (test_mode && width < 9'd2)
+            width = 9'd2;
         if (long_mode)
             width = 9'(LONG_RESET);
         else if (ovf_mode && width < 9'(OVF_RESET))
@@ -107,10 +111,10 @@ module channel_ctrl (
         return width;
     endfunction
 
-    assign rst_len     = reset_width(long_reset, ovf_reset);
+    assign rst_len     = reset_width(long_reset, ovf_reset, mode, rwid);
     assign clamp_len   = long_reset ? 9'(LONG_CLAMP) : {1'b0, cwid};
     assign reset_len   = (rst_len > clamp_len) ? rst_len : clamp_len;
-    assign rst_len_d   = reset_width(long_reset_d, ovf_reset_d);
+    assign rst_len_d   = reset_width(long_reset_d, ovf_reset_d, mode, rwid);
     assign clamp_len_d = long_reset_d ? 9'(LONG_CLAMP) : {1'b0, cwid};
 
     assign count_next = {1'b0, count} + 10'd1;
@@ -274,8 +278,8 @@ module channel_ctrl (
     end
 
     // Step the injection plate on an accepted trigger in test mode
-    // The plate returns on the first edge after rst rose, so rwid of 2 or
-    // more keeps the return inside the reset. Outside test mode inj stays low
+    // The plate returns on the first edge after rst rose, inside the reset
+    // that test mode stretches to 2 cycles at least. Outside test mode inj stays low
     // for both polarities, which keeps the injection switches off.
     always_comb begin
         stepped_d = stepped;
