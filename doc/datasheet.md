@@ -6,9 +6,9 @@ The channel converts the charge of one 10 pF silicon strip into an 8-bit Wilkins
 
 You start a conversion with a rising edge on TRIG, timed with the hit. The controller holds the shaper's peak on the 76 pF hold capacitor 98 clock cycles later. It then switches the rundown current (IRUN mirrored 1:2 on chip, 10 uA) onto the hold and counts clock cycles until the comparator sees the hold pass its threshold. The comparator averages its input noise over about 250 ns, so the count starts 35 cycles after the rundown (COUNT_LAG), and the trim code places the threshold so that zero charge reads code 8 (the pedestal). 48 fC then gives code 56 and 240 fC gives code 248. The code stops at 255 (OVF). When the comparator has already tripped as the rundown starts, or trips within the lag, the code is 0 and UNF is set.
 
-After each conversion the controller resets the amplifier (RST, 30 ns) and clamps the shaper to its baseline (CLAMP, 1.6 us). It then waits 3 us more before BUSY falls, so that the noise the clamp leaves on the coupling capacitor decays before the next hit is accepted. After an overflow RST lasts 100 ns inside the same clamp, which clears the charge that a clipped hit leaves on the input. A full-scale or overflowing conversion keeps BUSY high for at most 8.6 us, so hits 10 us apart are always converted. An idle timer resets the amplifier every 20 us when no hit arrives.
+After each conversion the controller resets the amplifier (RST, 30 ns) and clamps the shaper to its baseline (CLAMP, 1.6 us). It then waits 3 us more before BUSY falls, so that the noise the clamp leaves on the coupling capacitor decays before the next hit is accepted. After an overflow RST lasts 100 ns inside the same clamp, which clears the charge that a clipped hit leaves on the input. A full-scale or overflowing conversion keeps BUSY high for at most 8.6 us, so hits 10 us apart are always converted. When no hit arrives, an idle timer runs a normal reset 2000 cycles after BUSY falls, so the amplifier is reset every 24.6 us (the 20 us wait, the clamp and the settling time). A trigger on the same cycle as the idle reset wins and is converted.
 
-A trigger that comes during the hold or the rundown has disturbed that conversion, and PILE is set with its code. A trigger that comes while the amplifier is being reset (the delay, RST, CLAMP or the wait) is discarded: the reset restarts, and LOST pulses for one cycle, so you can count the lost hits.
+A trigger that comes during the hold or the rundown has disturbed that conversion, and PILE is set with its code. A trigger that comes while the amplifier is being reset is discarded and LOST pulses for one cycle, so you can count the lost hits. If it comes after RST has fallen (during CLAMP or the wait), the reset also restarts, so that its charge does not stay on the input. A trigger during the delay or while RST is still high needs no restart, because RST clears its charge.
 
 POL selects electrons (0) or holes (1). The controller takes POL, TEST and TRIM only inside a reset. A change of POL or TEST and the release of RST_N each cause a long reset. It lasts 3.5 us of RST, 4 us of CLAMP and 3 us of wait. PRECH switches a low-impedance divider onto both reference strings and bypasses the filters of the CSA's bias lines and the rundown's gates throughout, so the start level, the baseline and the bias lines reach their values while the amplifier is still in reset.
 
@@ -23,7 +23,7 @@ In test mode (TEST = 1) a trigger steps the far plate of the on-chip 200 fF inje
 | IBIAS | current in | 10 uA bias reference |
 | IRUN | current in | 5 uA rundown reference, mirrored 1:2; sets 0.125 V/us on the hold |
 | CLK | in | 100 MHz clock |
-| RST_N | in | asynchronous reset, active low; a long reset follows its release |
+| RST_N | in | reset, active low; asserted asynchronously, released synchronously to CLK (the flow times its release against CLK); a long reset follows its release |
 | TRIG | in | starts a conversion (synchronised) |
 | POL | in | 0 electrons, 1 holes |
 | TEST | in | 1 selects charge injection |
@@ -59,8 +59,10 @@ The settings are pins of the controller. circuits/channel.spice ties them to the
 |---|---|---|
 | nhold[7:0] | 98 | cycles from trigger to hold |
 | rdly[3:0] | 1 | cycles from the end of the count to RST |
-| rwid[3:0] | 3 | RST width in cycles |
+| rwid[3:0] | 3 | RST width in cycles; at least 2 in test mode and 10 after an overflow |
 | cwid[7:0] | 160 | CLAMP width in cycles |
+
+A setting of 0 acts as 1. In test mode RST lasts at least 2 cycles, because the injection plate returns on the first edge after RST rises and must do so inside the reset. TRIM is loaded into the trim register on every cycle while RST is high, without a synchroniser, so treat it as a static setting and change it only between conversions.
 
 ## Noise
 
