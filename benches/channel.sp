@@ -26,7 +26,7 @@ VTR0 TR0S 0 PWL(0 {vddd*bit(trim_e, 0)} {t_pol} {vddd*bit(trim_e, 0)} {t_pol+0.1
 
 .control
 save v(codev) v(valid) v(busy) v(ovf) v(lost) v(xch.vbl) v(xch.vst)
-tran 2n 30.9u 0 2n
+tran 2n 30.9u 0 5n
 
 * codes while each result is held, after its valid strobe
 meas tran code_o find v(codev) when v(valid)=0.6 fall=1

@@ -63,6 +63,8 @@ Each entry is a failure met while building the channel, with its cause and the f
 
 - **Clock counted twice.** An adc_bridge with in_low below in_high gives an unknown state between them, and 0 to X to 1 is two rising edges in Verilog. The bridges now have one threshold at VDDD/2.
 - **Bits above 31 lost.** The Icarus shim carries at most 32 bits a port. The wrapper splits the inputs into din[10:0] and cfg[23:0].
+- **RST width that ignored rwid in simulation.** reset_width() read rwid from the module, and the continuous assignments that call it list only the mode flags as operands, so a change of rwid was not seen until a flag changed. Synthesis was correct. The width is now passed as an argument. Found by the logic bench.
+- **Injection plate returning after the reset with rwid below 2.** The plate returns on the first edge after RST rises, which with a one-cycle RST is the edge where RST falls, so the return injected a charge into a free amplifier. RST now lasts at least 2 cycles in test mode.
 
 ## Test mode
 
@@ -80,8 +82,17 @@ Each entry is a failure met while building the channel, with its cause and the f
 - **Parameter names that ngspice reads as functions.** `ln` (natural log) and `sgn` as .param names give expression errors or silent zeros. They are renamed.
 - **Per-device noise totals that do not add up.** In a .noise run whose input source has almost no gain to the output, ngspice printed per-device totals for the PSP devices that disagree with their own parts by orders of magnitude. The enc bench's breakdown is therefore checked in quadrature against onoise_total and must agree within 5 %; it does to 0.1 %.
 - **Bench runs that mostly wait for the clock.** A whole-channel transient costs about 20 CPU-seconds per simulated microsecond whatever the time step or tolerances, because the 100 MHz clock sets the time points. The pileup and test-mode benches now replay the controller's outputs with sources through the channel's kit buffers, as the pedestal bench does, and cost about a minute a corner instead of 15.
+- **Transfer benches over the CI budget.** With the extracted CSA the transfer and hole-linearity benches cost about 28 CPU-minutes a run with the controller in d_cosim, and the whole CI used 231 CPU-minutes against 180. Both now replay the controller's outputs like the pileup bench and cost about one CPU-minute for the transistor run. The electron codes at tt came out the same as with the controller in the loop (INL 0.4778 % FS in both). The channel bench's largest time step went from 2 to 5 ns, which cut it from 21.7 to 17.9 CPU-minutes at tt with the same codes.
 - **Timestep too small on an ideal clamp source.** A 1 ns source driving the shaper's clamp switches directly stopped a transient. Every control line in the benches goes through the channel's own kit buffers.
 - **Clamp term checked against a seeded transient.** benches/clamp_check.sp drives the shaper and hold with one gaussian source (20 mV every 10 ns, 2.83 uV/rtHz, about 1000 times the devices' own noise) and, in .noise, with a noiseless 694.7-times copy of a 1 kohm resistor's thermal noise of the same density. Over 39 releases 4.6 us apart at tt, the voltage across Cd read 1.84 mV rms late in the shaping state against 2.13 mV from .noise, and 3.97 mV at the release against 4.16 mV. The excess that a release left at the hold 1 us later read 3.81 mV rms against the 3.56 mV that the enc bench's method predicts (the kept excess of 3.63 mV times the hold's response of 0.98 to a step at the buffer). With 39 samples the transient figures carry about 11 % of statistical spread, so the method agrees within it. The run used the shaper of the second pass (tools/clamp_check.py, run `signoff sim` of a scratch configuration holding only that bench).
+
+## Real-number model
+
+- **Model off by 2 to 4 LSB at 240 fC with a quadratic gain rise.** The front end's gain at the hold rises from about 1.24 mV/fC for small hits to 1.29 mV/fC above 120 fC, and the rise is not quadratic, so a gain fitted at 48 and 240 fC put 120 fC 2 LSB low. The transfer bench now tables the front end's gain at 6, 30, 90, 160 and 250 fC, none of them a charge that the model is compared at, and the model interpolates it.
+- **VBL moves with the hold.** With the hold at 300 mV of signal VBL sits about 4 mV off and recovers over microseconds, also in the back-end bench where no shaper runs, so the comparator's input pair pulls the reference, which its filter then restores. A rundown slope taken against the moving VBL was 1 % off, and the model missed 240 fC by 2 to 3 LSB. The model now moves its threshold with the hold, directly and through one low-pass, with gains and time constant fitted on the front-end run within 0.1 to 0.2 mV rms, and the back-end bench measures slopes against VBL as it was before the rundown and the comparator's delay from the moment the hold passes the moving threshold.
+- **Comparator output stuck after a polarity change.** The model set CMP only when the hold crossed the threshold, so after POL changed every hole conversion read UNF. CMP is now POLQ exclusive-or the delayed decision.
+- **Spurious decision at power-up.** The threshold jumps when the trim code is first latched, and the crossing time interpolated from that jump scheduled a decision 20 us late. A crossing that the threshold caused is now placed at the end of the step.
+- **First hit after power-up.** The shaper's baseline is still 0.55 mV off 3 us after the power-up clamp opens and within 0.1 mV after 4 us. The transfer bench's first hit now comes 4 us after the clamp, so all five hits meet the baseline that the model takes.
 
 ## CSA layout
 
