@@ -8,7 +8,7 @@ RTL := rtl/channel_ctrl.sv
 COSIM := build/rtl/channel_ctrl_cosim.vvp
 CONFIGS := $(filter-out %.limits.toml,$(sort $(wildcard signoff/*.toml)))
 
-.PHONY: all rtl hit test pytest signoff pending results clean layout crossings
+.PHONY: all rtl hit test pytest signoff pending results clean layout crossings flow
 
 all: hit
 
@@ -21,6 +21,10 @@ $(COSIM): $(RTL) rtl/channel_ctrl_cosim.sv
 # The CSA core's GDS is rebuilt every time: it takes a second, and a fault patch must never meet a stale one.
 layout:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON) layout/csa.py
+
+# The controller through the kit's OpenROAD flow
+flow:
+	$(PYTHON) tools/flow.py build/flow
 
 # Short benches at the crossings of the specified ranges, outside CI
 crossings: rtl

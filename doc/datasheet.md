@@ -14,6 +14,22 @@ POL selects electrons (0) or holes (1). The controller takes POL, TEST and TRIM 
 
 In test mode (TEST = 1) a trigger steps the far plate of the on-chip 200 fF injection capacitor between VINJ and VSS. With VINJ = 0.24 V it injects 48 fC, which is converted like an external hit. The plate returns to its rest level during the reset.
 
+## Timing
+
+Times are in cycles of the 100 MHz clock with the default settings.
+
+| Step | Cycles | Time |
+|---|---|---|
+| TRIG to TRACK falling and RUN rising (synchroniser, then nhold) | 100 to 101 | 1.0 us |
+| Rundown and count (COUNT_LAG plus the code) | 35 + code, at most 290 | up to 2.9 us |
+| End of count to RST and CLAMP rising (rdly) | 1 | 10 ns |
+| RST (rwid, 10 after an overflow, 350 in a long reset) | 3 | 30 ns |
+| CLAMP, with TRACK high again from its start (cwid, 400 in a long reset) | 160 | 1.6 us |
+| Wait before BUSY falls | 300 | 3 us |
+| Idle time before the idle reset | 2000 | 20 us |
+
+A conversion at full scale keeps BUSY high for about 8.6 us. A long reset (after RST_N, or a change of POL or TEST) keeps it high for 7 us: 3.5 us of RST inside 4 us of CLAMP with PRECH high, then the 3 us wait.
+
 ## Ports
 
 | Port | Direction | Function |
@@ -63,6 +79,21 @@ The settings are pins of the controller. circuits/channel.spice ties them to the
 | cwid[7:0] | 160 | CLAMP width in cycles |
 
 A setting of 0 acts as 1. In test mode RST lasts at least 2 cycles, because the injection plate returns on the first edge after RST rises and must do so inside the reset. TRIM is loaded into the trim register on every cycle while RST is high, without a synchroniser, so treat it as a static setting and change it only between conversions.
+
+## Real-number model
+
+rtl/channel_model.sv models the analog channel in SystemVerilog reals, and drives the same controller RTL, so a hit converts to a code as it does in the circuit. It steps the chain every 0.5 ns:
+
+| Block | Model | Figures |
+|---|---|---|
+| CSA | a step of Q/Cf on each hit, cleared by RST | cf_pf, and the front end's large-signal gain tabled against the step (front_mv_k, front_gain_k) |
+| Shaper | CR-RC of one time constant, whose peak is the shaper gain times the step; CLAMP clears it | shaper_gain, peak_ns |
+| Hold | a single pole while TRACK is high, a step as TRACK falls that grows with the level held, a ramp while RUN is high | track_ns, baseline_mv, track_step_mv, track_step_per_v, slope_mv_ns, slope_per_v |
+| Reference | VBL follows the hold through the comparator's input pair, directly and through one low-pass | ref_direct_gain, ref_slow_gain, ref_slow_ns |
+| Comparator | trips a fixed delay after the hold passes its threshold; the trim code moves the threshold | threshold_mv, delay_ns, trim_step_mv, trim_code |
+| Noise | a Gaussian of the ENC added to each hit's charge, from a fixed seed | enc_e, seed |
+
+Every figure is a plusarg. The transfer bench (tools/transfer.py) takes them from block simulations at the corner it runs: the front end (CSA, shaper and hold) tracking hits of 0, 6, 30, 90, 160 and 250 fC, and the hold, rundown and comparator with the hold set from a source, where the comparator's threshold is swept at three trim codes and the hold is run down from 60 and from 320 mV. It then converts 3.6, 12, 48, 120 and 240 fC with the model and compares the codes with the transistors' (row model, at most 1 LSB). The gain table's charges are chosen apart from the five compared charges. The noise figure is not used there, because the transistor runs are noiseless.
 
 ## Noise
 
