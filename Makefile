@@ -8,7 +8,7 @@ RTL := rtl/channel_ctrl.sv
 COSIM := build/rtl/channel_ctrl_cosim.vvp
 CONFIGS := $(filter-out %.limits.toml,$(sort $(wildcard signoff/*.toml)))
 
-.PHONY: all rtl hit test pytest signoff pending results clean layout crossings flow
+.PHONY: all rtl hit test pytest signoff pending results clean layout crossings flow gates records
 
 all: hit
 
@@ -26,6 +26,14 @@ layout:
 flow:
 	$(PYTHON) tools/flow.py build/flow
 
+# The flow's final netlist in the kit's cell SPICE, for the power bench
+gates: flow
+	$(PYTHON) tools/gates_spice.py build/flow/6_final.v --rtl $(RTL) -o build/power/channel_ctrl_gates.spice
+
+# Model records, noise and pulse plots for the datasheet, outside CI
+records: rtl layout
+	$(PYTHON) tools/records.py
+
 # Short benches at the crossings of the specified ranges, outside CI
 crossings: rtl
 	$(PYTHON) tools/crossings.py
@@ -37,7 +45,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # Sign off every configuration, and fail at the end if any failed
-signoff: rtl layout
+signoff: rtl layout gates
 	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
 	$(PYTHON) tools/ci_time.py || status=1; exit $$status
 
