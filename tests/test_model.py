@@ -194,9 +194,9 @@ def test_read_columns_and_codes_fail_on_bad_input(tmp_path):
     path.write_text("\n".join(f"{k} 1 2" for k in range(20)))
     with pytest.raises(GarbledInput, match="expected 2 columns"):
         model.read_columns(path, 2)
-    assert model.read_model_codes("code = 14 ovf = 0\ncode = 22 ovf = 0\n", 2) == [14, 22]
+    assert model.read_model_codes("hit 0 q 3.6 code 14 ovf 0\nhit 1 q 12 code 22 ovf 0\n", 2) == [14, 22]
     with pytest.raises(GarbledInput, match="printed 1 codes"):
-        model.read_model_codes("code = 14 ovf = 0\n", 2)
+        model.read_model_codes("hit 0 q 3.6 code 14 ovf 0\n", 2)
 
 
 def test_model_converts_with_the_controller(tmp_path):

@@ -11,7 +11,7 @@ import numpy as np
 from inl import GarbledInput
 
 ROOT = Path(__file__).resolve().parents[1]
-MODEL_SOURCES = [ROOT / "tb" / "transfer_tb.sv", ROOT / "rtl" / "channel_model.sv", ROOT / "rtl" / "channel_ctrl.sv"]
+MODEL_SOURCES = [ROOT / "tb" / "records_tb.sv", ROOT / "rtl" / "channel_model.sv", ROOT / "rtl" / "channel_ctrl.sv"]
 
 # The front end's gain is tabled at these charges, none of them one of the
 # transfer's five, and the CSA and shaper timing are read at the middle one.
@@ -278,9 +278,10 @@ def run_model(folder, plusargs, charges_fc, holes, trim_code):
                                  capture_output=True, text=True)
     if compile_run.returncode != 0:
         raise GarbledInput(f"iverilog failed: {compile_run.stderr.strip() or compile_run.stdout.strip()}")
+    charges = folder / "transfer_charges.txt"
+    charges.write_text("".join(f"{charge:g}\n" for charge in charges_fc))
     arguments = [f"+{name}={value:.6g}" for name, value in plusargs.items()]
-    arguments += [f"+holes={int(holes)}", f"+trim={trim_code}", f"+hits={len(charges_fc)}"]
-    arguments += [f"+q{index}={charge:g}" for index, charge in enumerate(charges_fc)]
+    arguments += [f"+holes={int(holes)}", f"+trim={trim_code}", f"+charges={charges.name}"]
     done = subprocess.run(["vvp", "-n", str(image)] + arguments, capture_output=True, text=True, cwd=folder)
     (folder / "transfer_model.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0 or "error" in done.stdout:
@@ -289,7 +290,7 @@ def run_model(folder, plusargs, charges_fc, holes, trim_code):
 
 
 def read_model_codes(text, count):
-    found = [int(value) for value in re.findall(r"(?m)^code = (\d+) ", text)]
+    found = [int(value) for value in re.findall(r"(?m)^hit \d+ q \S+ code (\d+) ", text)]
     if len(found) != count:
         raise GarbledInput(f"the model printed {len(found)} codes, not {count}")
     return found
