@@ -14,22 +14,24 @@ module channel_model (
 );
 
     // Block figures at the typical corner, electrons
-    // A bench replaces any of them with a plusarg of the same name.
-    real cf_pf          = 0.8055;   // CSA feedback capacitance seen by the charge
-    real shaper_gain    = 1.115;    // CR-RC peak over the CSA step, referred to the hold
-    real peak_ns        = 641.0;    // shaper peaking time
-    real track_ns       = 330.0;    // track pole of the hold
-    real baseline_mv    = 1.2;      // hold past the baseline with no charge while tracking, towards the signal
-    real track_step_mv  = 0.3;      // step on the hold as TRACK falls, towards the signal
-    real track_step_per_v = 0.004;  // rise of that step with the level held, in V/V
-    real slope_mv_ns    = 0.1284;   // rundown with the hold at the baseline
-    real slope_per_v    = -0.04;    // rundown's relative change per volt of hold signal
-    real ref_direct_gain = -0.017;  // VBL pulled towards the signal by the hold, directly
-    real ref_slow_gain  = 0.015;    // and through the reference's filter
+    // The defaults are the transfer bench's figures at tt (signoff sim
+    // signoff/channel.toml transfer --corner tt). A bench replaces any of them
+    // with a plusarg of the same name.
+    real cf_pf          = 0.80591;   // CSA feedback capacitance seen by the charge
+    real shaper_gain    = 1.1837;   // CR-RC peak over the CSA step, referred to the hold
+    real peak_ns        = 646.0;    // shaper peaking time
+    real track_ns       = 324.5;    // track pole of the hold
+    real baseline_mv    = 1.165;    // hold past the baseline with no charge while tracking, towards the signal
+    real track_step_mv  = 0.062;    // step on the hold as TRACK falls, towards the signal
+    real track_step_per_v = 0.0045;  // rise of that step with the level held, in V/V
+    real slope_mv_ns    = 0.1306;   // rundown with the hold at the baseline
+    real slope_per_v    = 0.0317;   // rundown's relative change per volt of hold signal
+    real ref_direct_gain = -0.0161;  // VBL pulled towards the signal by the hold, directly
+    real ref_slow_gain  = 0.0128;   // and through the reference's filter
     real ref_slow_ns    = 2000.0;
-    real threshold_mv   = -17.0;    // comparator threshold at trim_code, towards the signal
-    real delay_ns       = 300.0;    // comparator decision after the hold passes the threshold
-    real trim_step_mv   = 1.5;      // threshold step for one trim code
+    real threshold_mv   = -21.77;    // comparator threshold at trim_code, towards the signal
+    real delay_ns       = 262.8;    // comparator decision after the hold passes the threshold
+    real trim_step_mv   = 1.559;    // threshold step for one trim code
     real trim_code      = 17.0;     // trim code of threshold_mv
     real cinj_ff        = 200.0;    // injection capacitor
     real vinj_v         = 0.24;     // injection level
@@ -39,8 +41,8 @@ module channel_model (
 
     // Front end's large-signal gain, relative to shaper_gain, at CSA steps in mV
     localparam int TABLE = 5;
-    real front_mv[TABLE]   = '{7.4, 37.2, 111.7, 198.6, 310.4};
-    real front_gain[TABLE] = '{0.965, 0.975, 1.0, 1.008, 1.010};
+    real front_mv[TABLE]   = '{7.445, 37.23, 111.67, 198.53, 310.21};
+    real front_gain[TABLE] = '{0.9616, 0.9744, 1.0, 1.0118, 1.0125};
 
     localparam real ELECTRON_FC = 1.602177e-4;
 
