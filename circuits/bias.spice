@@ -12,9 +12,10 @@ XMP0 PB PB VDD VDD sg13_lv_pmos w=16u l=4u ad=5.44p as=5.44p pd=32.68u ps=32.68u
 
 * block currents
 * 1:1 copies, 10 uA each into the blocks' own NMOS diodes; long L for a flat current over their levels
+* The comparator biases itself, so its copy is a quarter, 2.5 uA.
 XMP1 IB_CSA PB VDD VDD sg13_lv_pmos w=3.2u l=4u ad=1.09p as=1.09p pd=7.08u ps=7.08u
 XMP2 IB_SHP PB VDD VDD sg13_lv_pmos w=16u l=4u ad=5.44p as=5.44p pd=32.68u ps=32.68u
-XMP3 IB_CMP PB VDD VDD sg13_lv_pmos w=16u l=4u ad=5.44p as=5.44p pd=32.68u ps=32.68u
+XMP3 IB_CMP PB VDD VDD sg13_lv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XMP4 IB_DAC PB VDD VDD sg13_lv_pmos w=16u l=4u ad=5.44p as=5.44p pd=32.68u ps=32.68u
 
 * mirror gate decoupling: 2 pF filters the reference's noise below the shaper band
