@@ -191,8 +191,8 @@ README's results table and doc/crossings.md name.
      - Headroom for the OTA pair's load (61 dB or more) and the CSA's output branch (70 dB or more);
        the case is kept as the row main_crossings, a clockless conversion of 48 fC in both
        polarities at every combination of 1.08 and 1.32 V with -20 and 85 C at each locked corner.
-       The N6 case reads within 6 LSB; the row misses at ff and -20 C (comparator delay) and is
-       listed.
+       The N6 case reads within 6 LSB. The row missed at ff and -20 C through the comparator's
+       delay, and is met since the comparator biases itself (doc/attempts/main_crossings-1.md).
      - row main_crossings (benches/convert.sp)
    * - N7
      - A hit 10 us after an overflowing hit was lost, because an overflow started a long reset.
@@ -245,8 +245,8 @@ Review of the revised plan
      - A comparator pole under 1 MHz makes the delay depend on the charge.
      - blocks INL
      - X clips at a rail within a millivolt of the threshold, and a fixed offset puts the
-       threshold 17 mV past the baseline, so every crossing starts from the same state; the count
-       lag absorbs the delay.
+       threshold about 10 mV past the baseline, so every crossing starts from the same state; the
+       count lag absorbs the delay.
      - transfer and inl_holes benches; benches/convert.sp
    * - V3
      - A 5 kohm track resistor is no larger than the switch at ss_cold.

@@ -4,7 +4,7 @@ The channel converts the charge of one 10 pF silicon strip into an 8-bit Wilkins
 
 ## Operation
 
-You start a conversion with a rising edge on TRIG, timed with the hit. The controller holds the shaper's peak on the 76 pF hold capacitor 98 clock cycles later. It then switches the rundown current (IRUN mirrored 1:2 on chip, 10 uA) onto the hold and counts clock cycles until the comparator sees the hold pass its threshold. The comparator averages its input noise over about 250 ns, so the count starts 35 cycles after the rundown (COUNT_LAG), and the trim code places the threshold so that zero charge reads code 8 (the pedestal). 48 fC then gives code 56 and 240 fC gives code 248. The code stops at 255 (OVF). When the comparator has already tripped as the rundown starts, or trips within the lag, the code is 0 and UNF is set.
+You start a conversion with a rising edge on TRIG, timed with the hit. The controller holds the shaper's peak on the 76 pF hold capacitor 98 clock cycles later. It then switches the rundown current (IRUN mirrored 1:2 on chip, 10 uA) onto the hold and counts clock cycles until the comparator sees the hold pass its threshold. The comparator averages its input noise over about 340 ns, so the count starts 35 cycles after the rundown (COUNT_LAG), and the trim code places the threshold so that zero charge reads code 8 (the pedestal). 48 fC then gives code 56 and 240 fC gives code 248. The code stops at 255 (OVF). When the comparator has already tripped as the rundown starts, or trips within the lag, the code is 0 and UNF is set.
 
 After each conversion the controller resets the amplifier (RST, 30 ns) and clamps the shaper to its baseline (CLAMP, 1.6 us). It then waits 3 us more before BUSY falls, so that the noise the clamp leaves on the coupling capacitor decays before the next hit is accepted. After an overflow RST lasts 100 ns inside the same clamp, which clears the charge that a clipped hit leaves on the input. A full-scale or overflowing conversion keeps BUSY high for at most 8.6 us, so hits 10 us apart are always converted. When no hit arrives, an idle timer runs a normal reset 2000 cycles after BUSY falls, so the amplifier is reset every 24.6 us (the 20 us wait, the clamp and the settling time). A trigger on the same cycle as the idle reset wins and is converted.
 
@@ -63,9 +63,9 @@ A conversion at full scale keeps BUSY high for about 8.6 us. A long reset (after
 
 ## Trim
 
-The trim code sets the comparator's threshold in steps of about 1.5 mV (1.2 codes) over 32 codes. Code 16 puts the threshold about 17 mV past the baseline in the rundown's direction, which with the count lag of 35 cycles gives a pedestal near 8 codes. You find the code for each chip and polarity on the tester: convert with no charge (or in test mode with VINJ at 0 V), and step TRIM until the code reads 8, then keep it for that polarity. A larger code raises the threshold, which lengthens the count for electrons and shortens it for holes. The controller takes TRIM only inside a reset, together with POL.
+The trim code sets the comparator's threshold in steps of about 1.5 mV (1.2 codes) over 32 codes. Code 16 puts the threshold about 10 mV past the baseline in the rundown's direction, which with the count lag of 35 cycles gives a pedestal near 8 codes. You find the code for each chip and polarity on the tester: convert with no charge (or in test mode with VINJ at 0 V), and step TRIM until the code reads 8, then keep it for that polarity. A larger code raises the threshold, which lengthens the count for electrons and shortens it for holes. The controller takes TRIM only inside a reset, together with POL.
 
-The trim must cover the spread of the pedestal before trim. Over 20 fixed-seed mismatch samples of the hold, rundown, comparator and trim DAC at tt the untrimmed pedestal spreads from 7 to 10 codes, and the chosen codes stay 14 steps from the ends of the range (run `signoff sim signoff/channel.toml pedestal`, schematic). Across process, supply and temperature the pedestal at the typical code moves from 1 to 17 codes (doc/crossings.md, schematic), mostly through the comparator's delay, which grows by about 0.4 ns/K. The range leaves at least 9 steps of margin there too.
+The trim must cover the spread of the pedestal before trim. Over 20 fixed-seed mismatch samples of the hold, rundown, comparator and trim DAC at tt the untrimmed pedestal spreads from 4 to 8 codes, and the chosen codes stay at least 13 steps from the ends of the range (run `signoff sim signoff/channel.toml pedestal`, schematic). The comparator biases itself with a current that rises with absolute temperature, so its delay no longer grows with temperature, and 48 fC reads within 8 codes of 56 at every combination of 1.08 and 1.32 V with -20 and 85 C at the three corners (doc/attempts/main_crossings-1.md). The pedestal figures across process, supply and temperature in doc/crossings.md predate that change.
 
 ## Controller settings
 

@@ -58,6 +58,10 @@ Each entry is a failure met while building the channel, with its cause and the f
 - **Charge-dependent delay of a slow comparator.** Narrowing the comparator's noise band means a delay of about 250 ns, much longer than the 80 ns pedestal ramp, and a comparator that starts near balance lags less than one that starts far away (193 ns at 10 mV, 199 ns at 60 mV in the first try). Node X now integrates the difference current with a gain near 60 dB, so it rests at a rail until the input is within a millivolt of the threshold, and a fixed offset of two bias units puts the threshold about 17 mV past the baseline in the rundown's direction, so even zero charge starts far from balance. The delay then varies by 1 to 2 ns with the charge for electrons and 9 to 15 ns for holes.
 - **Pedestal of 8 codes with a 250 ns delay.** No threshold trim can give code 8 when the comparator needs longer than the pedestal ramp, because the threshold would have to lie behind the held baseline (UNF). The controller now starts its count COUNT_LAG = 35 cycles after RUN rises, and the trim absorbs the rest (codes 15 and 16 at tt).
 - **Mirror noise into X.** The first narrow-band version had 4u/4u mirrors at X, whose 1/f noise gave 12 to 14 uV at the input. Mirrors of 8 um length lower it to about 7 to 9 uV, while the mirror poles stay fast enough that the delay does not remember the input's start.
+- **Pedestal moving 7 to 9 codes with temperature (row main_crossings).** The pair runs in weak inversion from a fixed current, so its gm falls as 1/T. The threshold offset is a current into a folding node and grew from 18.5 to 25.4 mV between -20 and 85 C at tt, which is 53 ns of rundown, and the delay grew from 254 to 284 ns. Every unit of the comparator now mirrors its own weak-inversion loop, whose current rises 1.40 times over that range, and the codes at 48 fC move by 0 to 6 instead (doc/attempts/main_crossings-1.md).
+- **Delay and offset following cap_cmim.** The integrating capacitor at X and the hold are both cap_cmim, so at the 10 % passive corners the delay and the offset's time on the rundown moved together, 35 ns between ff_hot and tt at -20 C. X now uses NMOS and PMOS gate capacitance, which keeps the delay within 12 ns across the corners at 27 C, and the offset is one bias unit (about 10 mV), with a delay near 340 ns in place of the second unit.
+- **Bias loop 65 % over its current.** XR_PT sized for UT ln(8) across it gave 4.3 uA a unit instead of 2.6 uA, because the 20u/8u units run in moderate inversion, and the 4u/16u PMOS mirror left NR at 0.2 V, so XMN_B2 had 0.11 V across it. A 16u/8u mirror and 34 kohm (130 um of rppd) give 2.57 uA at tt. Moderate inversion also lets the current follow the mobility (2.83 uA at ff_hot and 2.31 uA at tt, at -20 C).
+- **Delay still rising with the cascode gate on the fixed current.** With the pair and folding sources on the loop but XMN_CS still on IB, the delay rose from 324 to 348 ns between -20 and 85 C at tt and 1.08 V, because it follows the folding nodes' level, which VCP sets. With XMN_CS on the loop it falls from 366 to 318 ns, which offsets the offset's rise.
 
 ## Controller and co-simulation
 
