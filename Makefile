@@ -45,7 +45,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # Sign off every configuration, and fail at the end if any failed
-signoff: rtl layout
+signoff: rtl layout gates
 	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
 	$(PYTHON) tools/ci_time.py || status=1; exit $$status
 

@@ -20,6 +20,9 @@ export PLACE_DENSITY = 0.6
 # Liberty's fanout limit of 8 binds the tree too.
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 40
+# The smallest buffers keep the tree's power down. The platform's default
+# picks sg13g2_buf_16, which doubled the controller's power at 100 MHz.
+export CTS_BUF_LIST = sg13g2_buf_2
 
 # Routing
 # The platform's tracks miss the cells' grid.

@@ -49,8 +49,7 @@ module channel_ctrl (
     } state_t;
 
     state_t      state, state_d;
-    logic [8:0]  count, count_d;
-    logic [10:0] idle_count, idle_count_d;
+    logic [10:0] count, count_d;
     logic        long_reset, long_reset_d;
     logic        ovf_reset, ovf_reset_d;
     logic        mode, mode_d;
@@ -68,8 +67,8 @@ module channel_ctrl (
 
     logic        trig_rise, cmp_now, pol_now, test_now, changed;
     logic        accept, start_reset, stop;
-    logic [9:0]  count_next;
-    logic [8:0]  count_step;
+    logic [11:0] count_next;
+    logic [10:0] count_step;
     logic [7:0]  count_code;
     logic [8:0]  rst_len, clamp_len, reset_len, rst_len_d, clamp_len_d;
 
@@ -117,9 +116,10 @@ module channel_ctrl (
     assign rst_len_d   = reset_width(long_reset_d, ovf_reset_d, mode, rwid);
     assign clamp_len_d = long_reset_d ? 9'(LONG_CLAMP) : {1'b0, cwid};
 
-    assign count_next = {1'b0, count} + 10'd1;
-    assign count_step = count_next[8:0];
-    assign count_code = 8'(count - 9'(COUNT_LAG));
+    // One counter times every state, the idle period too
+    assign count_next = {1'b0, count} + 12'd1;
+    assign count_step = count_next[10:0];
+    assign count_code = 8'(count - 11'(COUNT_LAG));
 
     // Sequence the conversion and the resets
     always_comb begin
@@ -137,7 +137,6 @@ module channel_ctrl (
 
         case (state)
             IDLE: begin
-                count_d = '0;
                 if (changed) begin
                     start_reset  = 1'b1;
                     long_reset_d = 1'b1;
@@ -145,7 +144,8 @@ module channel_ctrl (
                 end else if (trig_rise) begin
                     accept  = 1'b1;
                     state_d = HOLD;
-                end else if (idle_count == 11'(IDLE_WAIT - 1)) begin
+                    count_d = '0;
+                end else if (count == 11'(IDLE_WAIT - 1)) begin
                     start_reset  = 1'b1;
                     long_reset_d = 1'b0;
                     ovf_reset_d  = 1'b0;
@@ -153,7 +153,7 @@ module channel_ctrl (
             end
 
             HOLD: begin
-                if (count_next >= {2'd0, nhold}) begin
+                if (count_next >= 12'(nhold)) begin
                     state_d     = RUNDOWN;
                     count_d     = '0;
                     cmp_start_d = cmp_now;
@@ -161,15 +161,15 @@ module channel_ctrl (
             end
 
             RUNDOWN: begin
-                if (count == 9'd0 && (cmp_start ^ polq)) begin
+                if (count == 11'd0 && (cmp_start ^ polq)) begin
                     stop  = 1'b1;
                     unf_d = 1'b1;
                     ovf_d = 1'b0;
                 end else if (cmp_now != cmp_start) begin
                     stop  = 1'b1;
-                    unf_d = count < 9'(COUNT_LAG);
+                    unf_d = count < 11'(COUNT_LAG);
                     ovf_d = 1'b0;
-                end else if (count == 9'(255 + COUNT_LAG)) begin
+                end else if (count == 11'(255 + COUNT_LAG)) begin
                     stop  = 1'b1;
                     unf_d = 1'b0;
                     ovf_d = 1'b1;
@@ -182,7 +182,7 @@ module channel_ctrl (
             end
 
             DELAY: begin
-                if (count_next >= {6'd0, rdly}) begin
+                if (count_next >= 12'(rdly)) begin
                     start_reset  = 1'b1;
                     long_reset_d = changed;
                     ovf_reset_d  = ovf;
@@ -195,7 +195,7 @@ module channel_ctrl (
                     start_reset  = 1'b1;
                     long_reset_d = long_reset || changed;
                     ovf_reset_d  = 1'b0;
-                end else if (count_next >= {1'b0, reset_len}) begin
+                end else if (count_next >= 12'(reset_len)) begin
                     state_d = SETTLING;
                     count_d = '0;
                 end
@@ -206,7 +206,7 @@ module channel_ctrl (
                     start_reset  = 1'b1;
                     long_reset_d = changed;
                     ovf_reset_d  = 1'b0;
-                end else if (count_next >= 10'(SETTLE)) begin
+                end else if (count_next >= 12'(SETTLE)) begin
                     if (changed) begin
                         start_reset  = 1'b1;
                         long_reset_d = 1'b1;
@@ -231,9 +231,6 @@ module channel_ctrl (
         end
     end
 
-    // Run the idle timer only between busy periods
-    assign idle_count_d = (state == IDLE && state_d == IDLE) ? idle_count + 11'd1 : '0;
-
     // Flag triggers that were not converted
     // A trigger during the hold or the rundown disturbs that conversion, so
     // PILE goes out with its code. Any other refused trigger came while the
@@ -255,8 +252,8 @@ module channel_ctrl (
         busy_d  = state_d != IDLE;
         run_d   = state_d == RUNDOWN;
         track_d = !(state_d == RUNDOWN || state_d == DELAY);
-        rst_d   = state_d == RESET && (count_d == 9'd0 || count_d < rst_len_d);
-        clamp_d = state_d == RESET && (count_d == 9'd0 || count_d < clamp_len_d);
+        rst_d   = state_d == RESET && (count_d == 11'd0 || count_d < 11'(rst_len_d));
+        clamp_d = state_d == RESET && (count_d == 11'd0 || count_d < 11'(clamp_len_d));
         prech_d = state_d == RESET && long_reset_d;
         valid_d = stop;
     end
@@ -290,15 +287,51 @@ module channel_ctrl (
         inj_d = mode_d & ~(polq_d ^ stepped_d);
     end
 
-    // Register state and outputs
+    // Group the registers by how often they change
+    // Only the synchronisers and the counter's low bits are clocked on every
+    // edge. Each other group gets its clock through a gate that opens only
+    // when the group's next value differs from its present one, because the
+    // flip-flops' clock pins dominate the controller's power.
+    logic [15:0] control, control_d;
+    logic [11:0] result, result_d;
+    logic [6:0]  settings, settings_d;
+    logic        clk_count, clk_control, clk_result, clk_settings;
+
+    assign control_d  = {state_d, long_reset_d, ovf_reset_d, stepped_d, cmp_start_d, pile_pending_d,
+                         track_d, run_d, rst_d, clamp_d, inj_d, prech_d, busy_d, lost_d};
+    assign control    = {state, long_reset, ovf_reset, stepped, cmp_start, pile_pending,
+                         track, run, rst, clamp, inj, prech, busy, lost};
+    assign result_d   = {code_d, valid_d, ovf_d, unf_d, pile_d};
+    assign result     = {code, valid, ovf, unf, pile};
+    assign settings_d = {polq_d, mode_d, trimq_d};
+    assign settings   = {polq, mode, trimq};
+
+    clock_gate gate_count    (.clk(clk), .enable(count_d[10:4] != count[10:4]), .gated(clk_count));
+    clock_gate gate_control  (.clk(clk), .enable(control_d != control), .gated(clk_control));
+    clock_gate gate_result   (.clk(clk), .enable(result_d != result), .gated(clk_result));
+    clock_gate gate_settings (.clk(clk), .enable(settings_d != settings), .gated(clk_settings));
+
+    // Register the counter
     always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            count[3:0] <= '0;
+        else
+            count[3:0] <= count_d[3:0];
+    end
+
+    always_ff @(posedge clk_count or negedge rst_n) begin
+        if (!rst_n)
+            count[10:4] <= '0;
+        else
+            count[10:4] <= count_d[10:4];
+    end
+
+    // Register the sequence and the analog controls
+    always_ff @(posedge clk_control or negedge rst_n) begin
         if (!rst_n) begin
             state        <= RESET;
-            count        <= '0;
-            idle_count   <= '0;
             long_reset   <= 1'b1;
             ovf_reset    <= 1'b0;
-            mode         <= 1'b0;
             stepped      <= 1'b0;
             cmp_start    <= 1'b0;
             pile_pending <= 1'b0;
@@ -307,23 +340,13 @@ module channel_ctrl (
             rst          <= 1'b1;
             clamp        <= 1'b1;
             inj          <= 1'b0;
-            polq         <= 1'b0;
             prech        <= 1'b1;
-            trimq        <= '0;
-            code         <= '0;
-            valid        <= 1'b0;
             busy         <= 1'b1;
-            ovf          <= 1'b0;
-            unf          <= 1'b0;
-            pile         <= 1'b0;
             lost         <= 1'b0;
         end else begin
             state        <= state_d;
-            count        <= count_d;
-            idle_count   <= idle_count_d;
             long_reset   <= long_reset_d;
             ovf_reset    <= ovf_reset_d;
-            mode         <= mode_d;
             stepped      <= stepped_d;
             cmp_start    <= cmp_start_d;
             pile_pending <= pile_pending_d;
@@ -332,17 +355,65 @@ module channel_ctrl (
             rst          <= rst_d;
             clamp        <= clamp_d;
             inj          <= inj_d;
-            polq         <= polq_d;
             prech        <= prech_d;
-            trimq        <= trimq_d;
-            code         <= code_d;
-            valid        <= valid_d;
             busy         <= busy_d;
-            ovf          <= ovf_d;
-            unf          <= unf_d;
-            pile         <= pile_d;
             lost         <= lost_d;
         end
     end
+
+    // Register the result
+    always_ff @(posedge clk_result or negedge rst_n) begin
+        if (!rst_n) begin
+            code  <= '0;
+            valid <= 1'b0;
+            ovf   <= 1'b0;
+            unf   <= 1'b0;
+            pile  <= 1'b0;
+        end else begin
+            code  <= code_d;
+            valid <= valid_d;
+            ovf   <= ovf_d;
+            unf   <= unf_d;
+            pile  <= pile_d;
+        end
+    end
+
+    // Register polarity, mode and trim
+    always_ff @(posedge clk_settings or negedge rst_n) begin
+        if (!rst_n) begin
+            polq  <= 1'b0;
+            mode  <= 1'b0;
+            trimq <= '0;
+        end else begin
+            polq  <= polq_d;
+            mode  <= mode_d;
+            trimq <= trimq_d;
+        end
+    end
+
+endmodule
+
+
+// Clock gate
+// The kit's integrated gate latches the enable while the clock is low, so
+// the gated clock never glitches.
+module clock_gate (
+    input  logic clk,
+    input  logic enable,
+    output logic gated
+);
+
+`ifdef SYNTHESIS
+    sg13g2_lgcp_1 latch (.CLK(clk), .GATE(enable), .GCLK(gated));
+`else
+    logic latched;
+
+    always_latch begin
+        if (!clk)
+            latched = enable;
+    end
+
+    assign gated = clk & latched;
+`endif
 
 endmodule

@@ -372,6 +372,25 @@ def wrap(fields, width=100):
     return "\n".join(lines)
 
 
+class InstanceNames(dict):
+    """SPICE instance name of each kept Verilog instance, in netlist order."""
+
+    def __init__(self, kept):
+        super().__init__()
+        self.unique = UniqueNames()
+        for _, instance, _ in kept:
+            self[instance] = self.unique.make("X" + spice_name((instance, None)))
+
+
+def instance_names(kept):
+    return InstanceNames(kept)
+
+
+def kept_instances(module, kit):
+    """Instances of cells that have devices in the kit SPICE, in netlist order."""
+    return [entry for entry in module.instances if entry[0] in kit and kit[entry[0]]["devices"] > 0]
+
+
 def convert(module, kit, port_order=None, source="netlist"):
     """SPICE text of the module as a subcircuit, and a summary for the log."""
     signal_ports = [name for name in module.header if name.upper() not in SUPPLIES]
@@ -464,7 +483,7 @@ def convert(module, kit, port_order=None, source="netlist"):
         ties.append((cell, pin, net_name[root]))
 
     # Write the instances
-    instance_names = UniqueNames()
+    spice_names = instance_names(kept)
     lines = []
     floating = []
     for cell, instance, pins in kept:
@@ -488,10 +507,9 @@ def convert(module, kit, port_order=None, source="netlist"):
                 nodes.append(names.make(f"open_{spice_name((instance, None))}_{port}"))
             else:
                 raise NetlistError(f"input {port} of instance {instance} ({cell}) is not connected")
-        name = instance_names.make("X" + spice_name((instance, None)))
-        lines.append(f"{name} {' '.join(nodes)} {cell}")
+        lines.append(f"{spice_names[instance]} {' '.join(nodes)} {cell}")
     for number, (cell, pin, node) in enumerate(ties, 1):
-        lines.append(f"{instance_names.make(f'Xtie{number}')} {node} VDD VSS {cell}")
+        lines.append(f"{spice_names.unique.make(f'Xtie{number}')} {node} VDD VSS {cell}")
 
     # Check that every output is driven and list unused inputs
     unused = []

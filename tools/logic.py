@@ -99,6 +99,7 @@ def synthesise(folder, liberty):
     netlist = folder / "channel_ctrl_netlist.v"
     script = folder / "synth.ys"
     script.write_text(
+        f"read_liberty -lib {liberty}\n"
         f"read_slang {RTL}\n"
         "synth -top channel_ctrl\n"
         f"dfflibmap -liberty {liberty}\n"

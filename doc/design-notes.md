@@ -69,6 +69,7 @@ Each entry is a failure met while building the channel, with its cause and the f
 - **Bits above 31 lost.** The Icarus shim carries at most 32 bits a port. The wrapper splits the inputs into din[10:0] and cfg[23:0].
 - **RST width that ignored rwid in simulation.** reset_width() read rwid from the module, and the continuous assignments that call it list only the mode flags as operands, so a change of rwid was not seen until a flag changed. Synthesis was correct. The width is now passed as an argument. Found by the logic bench.
 - **Injection plate returning after the reset with rwid below 2.** The plate returns on the first edge after RST rises, which with a one-cycle RST is the edge where RST falls, so the return injected a charge into a free amplifier. RST now lasts at least 2 cycles in test mode.
+- **Controller at 0.5 mW.** The first transistor-level power run of the flow's netlist drew 5 pJ a clock cycle, half of the channel's budget. The platform built the clock tree from sg13g2_buf_16, and every one of the 67 flip-flops took the clock on every edge at about 25 fJ each. The tree now uses sg13g2_buf_2 (CTS_BUF_LIST), the idle timer shares the sequence counter (9 flip-flops fewer), and every register group but the synchronisers and the counter's four low bits is clocked through a kit clock gate (sg13g2_lgcp_1) that opens only when the group's next value differs from its present one. A busy cycle now costs about 1 pJ. The logic bench's 1547 checks pass unchanged.
 
 ## Test mode
 
@@ -87,6 +88,7 @@ Each entry is a failure met while building the channel, with its cause and the f
 - **Per-device noise totals that do not add up.** In a .noise run whose input source has almost no gain to the output, ngspice printed per-device totals for the PSP devices that disagree with their own parts by orders of magnitude. The enc bench's breakdown is therefore checked in quadrature against onoise_total and must agree within 5 %; it does to 0.1 %.
 - **Bench runs that mostly wait for the clock.** A whole-channel transient costs about 20 CPU-seconds per simulated microsecond whatever the time step or tolerances, because the 100 MHz clock sets the time points. The pileup and test-mode benches now replay the controller's outputs with sources through the channel's kit buffers, as the pedestal bench does, and cost about a minute a corner instead of 15.
 - **Transfer benches over the CI budget.** With the extracted CSA the transfer and hole-linearity benches cost about 28 CPU-minutes a run with the controller in d_cosim, and the whole CI used 231 CPU-minutes against 180. Both now replay the controller's outputs like the pileup bench and cost about one CPU-minute for the transistor run. The electron codes at tt came out the same as with the controller in the loop (INL 0.4778 % FS in both). The channel bench's largest time step went from 2 to 5 ns, which cut it from 21.7 to 17.9 CPU-minutes at tt with the same codes.
+- **Transistor-level controller too slow for a whole period.** The flow's netlist at transistor level has about 5,900 PSP devices and takes 1 to 3 CPU-seconds per simulated nanosecond, so the 17 us of power-up and period would take hours. The power bench now runs the analog channel over the period with the controller replayed, runs the same netlist in Icarus with the channel's comparator output, and simulates four windows of 16 cycles at transistor level from the states that Icarus gives (at the hit, at the comparator's decision, in the clamp and in the idle time). Each window must end in the state that Icarus reaches. The other cycles of the period take the mean energy of the busy or idle window. With a largest step of 1 ns three of the four windows stopped with a timestep too small (on a tie cell's inner node, then on CLK), with Gear and with the trapezoidal rule. The windows now run with Gear, 1 Tohm shunts on every node, the settings pins held by sources, and a largest step of 0.5 ns, and a window that still stops runs once more at 0.25 ns. At tt the bench gave 0.92 mW (0.81 analog, 0.11 controller and interface) in 43 CPU-minutes including the stopped runs.
 - **Timestep too small on an ideal clamp source.** A 1 ns source driving the shaper's clamp switches directly stopped a transient. Every control line in the benches goes through the channel's own kit buffers.
 - **Clamp term checked against a seeded transient.** benches/clamp_check.sp drives the shaper and hold with one gaussian source (20 mV every 10 ns, 2.83 uV/rtHz, about 1000 times the devices' own noise) and, in .noise, with a noiseless 694.7-times copy of a 1 kohm resistor's thermal noise of the same density. Over 39 releases 4.6 us apart at tt, the voltage across Cd read 1.84 mV rms late in the shaping state against 2.13 mV from .noise, and 3.97 mV at the release against 4.16 mV. The excess that a release left at the hold 1 us later read 3.81 mV rms against the 3.56 mV that the enc bench's method predicts (the kept excess of 3.63 mV times the hold's response of 0.98 to a step at the buffer). With 39 samples the transient figures carry about 11 % of statistical spread, so the method agrees within it. The run used the shaper of the second pass (tools/clamp_check.py, run `signoff sim` of a scratch configuration holding only that bench).
 
