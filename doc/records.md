@@ -14,36 +14,36 @@ The edge of each code is halfway between the last charge below it and the first 
 
 | Polarity | Ramp end (fC) | Gain (codes/fC) | Code at 0 fC (nominal 8) | Overflow edge (fC) | Max DNL (LSB) | Max INL (LSB) | INL (% of 240) | Missing codes | Code reversals |
 |---|---|---|---|---|---|---|---|---|---|
-| electrons | 253 | 1.0108 | 11 | 243.63 | +0.071 (code 13) | +1.225 (code 10) | 0.511 | none | 0 |
-| holes | 262 | 0.9732 | 8 | 254.43 | +0.051 (code 250) | -1.430 (code 254) | 0.596 | none | 0 |
+| electrons | 253 | 1.0100 | 11 | 243.15 | +0.071 (code 14) | +1.381 (code 10) | 0.575 | none | 0 |
+| holes | 262 | 0.9737 | 8 | 254.49 | +0.052 (code 237) | -1.451 (code 252) | 0.605 | none | 0 |
 
-For electrons, the largest DNL is at codes 13 (+0.07), 19 (+0.05), 22 (+0.05), 10 (+0.05), 11 (+0.05), and no code is more than 0.5 LSB off its width. Over the codes whose edges lie above 0 fC, the largest INL is +1.123 LSB (code 12, 0.468 %).
+For electrons, the largest DNL is at codes 14 (+0.07), 16 (+0.07), 20 (+0.07), 12 (+0.07), 27 (+0.05), and no code is more than 0.5 LSB off its width. Over the codes whose edges lie above 0 fC, the largest INL is +1.280 LSB (code 12, 0.533 %).
 
-For holes, the largest DNL is at codes 250 (+0.05), 236 (+0.05), 241 (+0.05), 245 (+0.05), 248 (+0.05), and no code is more than 0.5 LSB off its width. Over the codes whose edges lie above 0 fC, the largest INL is -1.430 LSB (code 254, 0.596 %).
+For holes, the largest DNL is at codes 237 (+0.05), 242 (+0.05), 245 (+0.05), 248 (+0.05), 184 (+0.03), and no code is more than 0.5 LSB off its width. Over the codes whose edges lie above 0 fC, the largest INL is -1.451 LSB (code 252, 0.605 %).
 
 OVF is taken as one code above 255, because code 255 also reads out when the comparator trips on the count's last cycle. The bench's log gives the model's figures to five significant digits, so the ramp's model can differ in the last digit from the one that the bench itself ran with six.
 
 The five transistor points come from the same bench runs (`code_1` to `code_5`, extracted CSA, other blocks schematic). The bench's own model run converts the five charges in one series, and the ramp converts each after a hit about 0.02 fC smaller, so the two model columns can differ by the model's small memory of the previous hit. The residual is against the straight line through the five transistor points, as the inl rows of the specification judge it.
 
-Electrons (trim code 17, transistor INL 0.478 % of 240 codes, gain 1.0091 codes/fC):
+Electrons (trim code 18, transistor INL 0.387 % of 240 codes, gain 1.0041 codes/fC):
 
 | Charge (fC) | Transistors | Model, bench run | Model, ramp | Transistor residual (LSB) |
 |---|---|---|---|---|
-| 3.6 | 14 | 14 | 14 | +0.66 |
-| 12 | 22 | 22 | 22 | +0.18 |
-| 48 | 57 | 58 | 58 | -1.15 |
-| 120 | 131 | 131 | 131 | +0.20 |
-| 240 | 252 | 252 | 252 | +0.11 |
+| 3.6 | 15 | 15 | 15 | +0.66 |
+| 12 | 23 | 23 | 23 | +0.22 |
+| 48 | 58 | 58 | 58 | -0.93 |
+| 120 | 131 | 131 | 131 | -0.23 |
+| 240 | 252 | 252 | 252 | +0.28 |
 
-Holes (trim code 15, transistor INL 0.692 % of 240 codes, gain 0.9790 codes/fC):
+Holes (trim code 15, transistor INL 0.372 % of 240 codes, gain 0.9781 codes/fC):
 
 | Charge (fC) | Transistors | Model, bench run | Model, ramp | Transistor residual (LSB) |
 |---|---|---|---|---|
-| 3.6 | 11 | 12 | 12 | -0.38 |
-| 12 | 19 | 20 | 20 | -0.60 |
-| 48 | 55 | 56 | 56 | +0.15 |
-| 120 | 127 | 127 | 127 | +1.66 |
-| 240 | 242 | 242 | 242 | -0.82 |
+| 3.6 | 11 | 12 | 12 | -0.26 |
+| 12 | 19 | 20 | 20 | -0.47 |
+| 48 | 55 | 56 | 56 | +0.32 |
+| 120 | 126 | 127 | 127 | +0.89 |
+| 240 | 242 | 242 | 242 | -0.48 |
 
 ![Model transfer of electrons with the transistor points, and the INL of each code](transfer_inl.png)
 
@@ -53,19 +53,19 @@ The ENC is the enc bench's estimate from .noise (benches/enc.sp with tools/enc.p
 
 | Corner | Electrons (e-) | Holes (e-) | enc_e (e-) | Limit 200 e- |
 |---|---|---|---|---|
-| tt | 268 | 271 | 271 | missed |
-| ss_cold | 235 | 243 | 243 | missed |
-| ff_hot | 317 | 319 | 319 | missed |
+| tt | 266 | 269 | 269 | missed |
+| ss_cold | 234 | 240 | 240 | missed |
+| ff_hot | 315 | 316 | 316 | missed |
 
 The enc bench adds four terms in quadrature: the track-mode noise at the hold, the comparator's input noise, the rundown current's noise up to the threshold, and the charge that the clamp leaves on the shaper's coupling capacitor.
 
 | Term (e- rms) | tt elec | tt hole | ss_cold elec | ss_cold hole | ff_hot elec | ff_hot hole |
 |---|---|---|---|---|---|---|
-| track | 263.6 | 265.9 | 231.5 | 237.6 | 313.0 | 314.1 |
-| comparator | 37.3 | 43.4 | 33.4 | 40.6 | 41.1 | 46.0 |
-| rundown | 26.2 | 31.1 | 23.1 | 29.7 | 28.9 | 32.1 |
-| clamp | 3.5 | 3.2 | 0.6 | 0.1 | 1.7 | 1.9 |
-| total | 267.5 | 271.3 | 235.0 | 242.8 | 317.0 | 319.1 |
+| track | 263.6 | 265.9 | 231.5 | 237.5 | 313.0 | 314.1 |
+| comparator | 29.9 | 32.5 | 27.2 | 31.8 | 32.2 | 33.4 |
+| rundown | 18.2 | 18.9 | 15.6 | 17.5 | 20.4 | 20.3 |
+| clamp | 3.1 | 3.2 | 1.6 | 0.1 | 1.7 | 1.9 |
+| total | 265.9 | 268.6 | 233.6 | 240.3 | 315.4 | 316.5 |
 
 ![ENC at the three locked corners](enc_corners.png)
 
@@ -73,36 +73,35 @@ For the capacitance sweep, copies of benches/enc.sp with the strip capacitor (CS
 
 | Strip (pF) | Electrons (e-) | Holes (e-) | enc_e (e-) |
 |---|---|---|---|
-| 2 | 168 | 172 | 172 |
-| 5 | 200 | 204 | 204 |
-| 10 | 268 | 271 | 271 |
-| 15 | 343 | 347 | 347 |
-| 20 | 422 | 427 | 427 |
+| 2 | 166 | 168 | 168 |
+| 5 | 198 | 201 | 201 |
+| 10 | 266 | 269 | 269 |
+| 15 | 342 | 345 | 345 |
+| 20 | 421 | 425 | 425 |
 
-A straight line through the five points gives about 136 e- + 14.2 e-/pF. The limit applies at 10 pF.
-At 10 pF the copy gives 271.3 e-, and the enc bench itself 271.3 e-.
+A straight line through the five points gives about 132 e- + 14.4 e-/pF. The limit applies at 10 pF.
+At 10 pF the copy gives 268.6 e-, and the enc bench itself 268.6 e-.
 
 ![ENC against strip capacitance at tt](enc_cdet.png)
 
 ### Code spread of the model
 
-The model converted 20000 electron hits of 48 fC with enc_e set to the enc bench's 271.3 e- at tt, in runs with the fixed seeds 1 and 2. The model adds the noise to the charge of each hit, so it is 0.0435 fC rms at the input, or 0.0439 LSB with the ramp's gain (1 LSB = 1 fC = 6242 e-).
+The model converted 20000 electron hits of 48 fC with enc_e set to the enc bench's 268.6 e- at tt, in runs with the fixed seeds 1 and 2. The model adds the noise to the charge of each hit, so it is 0.0430 fC rms at the input, or 0.0435 LSB with the ramp's gain (1 LSB = 1 fC = 6242 e-).
 
 | Code | Hits | Share | Expected share |
 |---|---|---|---|
-| 57 | 67 | 0.0034 | 0.0034 |
-| 58 | 19933 | 0.9967 | 0.9966 |
+| 58 | 20000 | 1.0000 | 1.0000 |
 
 | Figure | Mean (code) | Rms (LSB) |
 |---|---|---|
-| model series | 57.9967 | 0.0578 |
-| expected from the code edges and enc_e | 57.9966 | 0.0585 |
-| enc_e alone |  | 0.0439 |
-| enc_e with 1/sqrt(12) in quadrature |  | 0.2920 |
+| model series | 58.0000 | 0.0000 |
+| expected from the code edges and enc_e | 58.0000 | 0.0000 |
+| enc_e alone |  | 0.0435 |
+| enc_e with 1/sqrt(12) in quadrature |  | 0.2919 |
 
-Code rounding adds 1/sqrt(12) LSB in quadrature only when the charge is spread evenly over a code. Here the noise is far below one LSB, so the spread depends on where 48 fC sits in its code: the nearest edge (code 58, found with a 0.001 fC ramp) is +0.117 fC away, 2.7 times the noise. The expected row integrates a Gaussian of enc_e over the model's own code edges, and it is the one to compare with.
+Code rounding adds 1/sqrt(12) LSB in quadrature only when the charge is spread evenly over a code. Here the noise is far below one LSB, so the spread depends on where 48 fC sits in its code: the nearest edge (code 59, found with a 0.001 fC ramp) is -0.337 fC away, 7.8 times the noise. The expected row integrates a Gaussian of enc_e over the model's own code edges, and it is the one to compare with.
 
-Because the series at 48 fC says little about the noise itself, a second series of 5000 hits (seed 3) was run at 47.9260 fC, one enc_e above that edge. 0.8382 of its hits read code 58 or more (expected 0.8413), which puts the model's noise at 275 e- rms against the 271 e- that it was given.
+Because the series at 48 fC says little about the noise itself, a second series of 5000 hits (seed 3) was run at 48.3795 fC, one enc_e above that edge. 0.8346 of its hits read code 59 or more (expected 0.8413), which puts the model's noise at 276 e- rms against the 269 e- that it was given.
 
 ## Pulse at the hold
 
@@ -110,36 +109,36 @@ The front-end run repeats the transfer bench's front-end deck (the channel with 
 
 | Charge (fC) | Shaper peak (mV) | Shaper peak (ns) | Hold peak (mV) | Hold peak (ns) | Hold at the sample (mV) | Sample / hold peak |
 |---|---|---|---|---|---|---|
-| 48 | 76.6 | 641 | 60.9 | 1031 | 60.8 | 0.9992 |
-| 240 | 399.5 | 661 | 314.4 | 1046 | 313.7 | 0.9978 |
+| 48 | 76.4 | 641 | 60.7 | 1026 | 60.6 | 0.9993 |
+| 240 | 399.1 | 661 | 314.0 | 1046 | 313.3 | 0.9978 |
 
 ![Shaper and hold for 48 and 240 fC at tt](hold_pulse.png)
 
 ## Runs
 
-This invocation ran for 43 minutes with at most two simulations at once. Every run folder is under build/records.
+This invocation ran for 41 minutes with at most two simulations at once. Every run folder is under build/records.
 
 | Run | Command | Folder or log | Minutes | Status |
 |---|---|---|---|---|
-| transfer at tt | `signoff sim signoff/channel.toml transfer --corner tt -j 1 --out build/records/signoff` | build/records/signoff | 2.4 | done |
-| inl_holes at tt | `signoff sim signoff/channel.toml inl_holes --corner tt -j 1 --out build/records/holes` | build/records/holes | 2.5 | done |
-| front at tt | `signoff sim build/records/records.toml front --corner tt -j 1 --out build/records/front` | build/records/front | 0.6 | done |
-| enc at tt | `signoff sim signoff/channel.toml enc --corner tt -j 1 --out build/records/enc_tt` | build/records/enc_tt | 1.3 | done; row enc missed on the schematic, enc_stretch missed on the schematic |
-| enc_cdet_2p at tt | `signoff sim build/records/records.toml enc_cdet_2p --corner tt -j 1 --out build/records/enc_cdet_2p` | build/records/enc_cdet_2p | 1.4 | done |
-| enc at ss_cold | `signoff sim signoff/channel.toml enc --corner ss_cold -j 1 --out build/records/enc_ss_cold` | build/records/enc_ss_cold | 1.8 | done; row enc missed on the schematic, enc_stretch missed on the schematic |
-| enc at ff_hot | `signoff sim signoff/channel.toml enc --corner ff_hot -j 1 --out build/records/enc_ff_hot` | build/records/enc_ff_hot | 1.2 | done; row enc missed on the schematic, enc_stretch missed on the schematic |
-| model ramp_holes_0 | `(in build/records/model) vvp -n records_tb.vvp ... +enc_e=0 +seed=1 +charges=ramp_holes_0.txt` | build/records/model/ramp_holes_0.log | 9.9 | done |
-| model ramp_electrons_0 | `(in build/records/model) vvp -n records_tb.vvp ... +enc_e=0 +seed=1 +charges=ramp_electrons_0.txt` | build/records/model/ramp_electrons_0.log | 9.1 | done |
-| enc_cdet_5p at tt | `signoff sim build/records/records.toml enc_cdet_5p --corner tt -j 1 --out build/records/enc_cdet_5p` | build/records/enc_cdet_5p | 1.1 | done |
-| model ramp_electrons_1 | `(in build/records/model) vvp -n records_tb.vvp ... +enc_e=0 +seed=1 +charges=ramp_electrons_1.txt` | build/records/model/ramp_electrons_1.log | 8.2 | done |
-| enc_cdet_10p at tt | `signoff sim build/records/records.toml enc_cdet_10p --corner tt -j 1 --out build/records/enc_cdet_10p` | build/records/enc_cdet_10p | 1.1 | done |
-| enc_cdet_15p at tt | `signoff sim build/records/records.toml enc_cdet_15p --corner tt -j 1 --out build/records/enc_cdet_15p` | build/records/enc_cdet_15p | 1.1 | done |
+| transfer at tt | `signoff sim signoff/channel.toml transfer --corner tt -j 1 --out build/records/signoff` | build/records/signoff | 2.0 | done |
+| inl_holes at tt | `signoff sim signoff/channel.toml inl_holes --corner tt -j 1 --out build/records/holes` | build/records/holes | 2.3 | done |
+| front at tt | `signoff sim build/records/records.toml front --corner tt -j 1 --out build/records/front` | build/records/front | 0.5 | done |
+| enc at tt | `signoff sim signoff/channel.toml enc --corner tt -j 1 --out build/records/enc_tt` | build/records/enc_tt | 1.5 | done; row enc missed on the schematic, enc_stretch missed on the schematic |
+| enc_cdet_2p at tt | `signoff sim build/records/records.toml enc_cdet_2p --corner tt -j 1 --out build/records/enc_cdet_2p` | build/records/enc_cdet_2p | 1.6 | done |
+| enc at ss_cold | `signoff sim signoff/channel.toml enc --corner ss_cold -j 1 --out build/records/enc_ss_cold` | build/records/enc_ss_cold | 2.0 | done; row enc missed on the schematic, enc_stretch missed on the schematic |
+| enc at ff_hot | `signoff sim signoff/channel.toml enc --corner ff_hot -j 1 --out build/records/enc_ff_hot` | build/records/enc_ff_hot | 1.3 | done; row enc missed on the schematic, enc_stretch missed on the schematic |
+| model ramp_holes_0 | `(in build/records/model) vvp -n records_tb.vvp ... +enc_e=0 +seed=1 +charges=ramp_holes_0.txt` | build/records/model/ramp_holes_0.log | 8.4 | done |
+| model ramp_electrons_0 | `(in build/records/model) vvp -n records_tb.vvp ... +enc_e=0 +seed=1 +charges=ramp_electrons_0.txt` | build/records/model/ramp_electrons_0.log | 8.0 | done |
+| enc_cdet_5p at tt | `signoff sim build/records/records.toml enc_cdet_5p --corner tt -j 1 --out build/records/enc_cdet_5p` | build/records/enc_cdet_5p | 1.6 | done |
+| model ramp_electrons_1 | `(in build/records/model) vvp -n records_tb.vvp ... +enc_e=0 +seed=1 +charges=ramp_electrons_1.txt` | build/records/model/ramp_electrons_1.log | 8.0 | done |
+| enc_cdet_10p at tt | `signoff sim build/records/records.toml enc_cdet_10p --corner tt -j 1 --out build/records/enc_cdet_10p` | build/records/enc_cdet_10p | 1.4 | done |
+| enc_cdet_15p at tt | `signoff sim build/records/records.toml enc_cdet_15p --corner tt -j 1 --out build/records/enc_cdet_15p` | build/records/enc_cdet_15p | 1.5 | done |
+| model ramp_holes_1 | `(in build/records/model) vvp -n records_tb.vvp ... +enc_e=0 +seed=1 +charges=ramp_holes_1.txt` | build/records/model/ramp_holes_1.log | 8.1 | done |
 | model fine_48fc | `(in build/records/model) vvp -n records_tb.vvp ... +enc_e=0 +seed=1 +charges=fine_48fc.txt` | build/records/model/fine_48fc.log | 0.1 | done |
-| model ramp_holes_1 | `(in build/records/model) vvp -n records_tb.vvp ... +enc_e=0 +seed=1 +charges=ramp_holes_1.txt` | build/records/model/ramp_holes_1.log | 8.5 | done |
-| enc_cdet_20p at tt | `signoff sim build/records/records.toml enc_cdet_20p --corner tt -j 1 --out build/records/enc_cdet_20p` | build/records/enc_cdet_20p | 1.0 | done |
-| model series_48fc_seed1 | `(in build/records/model) vvp -n records_tb.vvp ... +seed=1 +charge=48.000000 +hits=10000` | build/records/model/series_48fc_seed1.log | 11.5 | done |
-| model series_48fc_seed2 | `(in build/records/model) vvp -n records_tb.vvp ... +seed=2 +charge=48.000000 +hits=10000` | build/records/model/series_48fc_seed2.log | 11.6 | done |
-| model series_edge_seed3 | `(in build/records/model) vvp -n records_tb.vvp ... +seed=3 +charge=47.925967 +hits=5000` | build/records/model/series_edge_seed3.log | 5.7 | done |
+| enc_cdet_20p at tt | `signoff sim build/records/records.toml enc_cdet_20p --corner tt -j 1 --out build/records/enc_cdet_20p` | build/records/enc_cdet_20p | 1.6 | done |
+| model series_48fc_seed2 | `(in build/records/model) vvp -n records_tb.vvp ... +seed=2 +charge=48.000000 +hits=10000` | build/records/model/series_48fc_seed2.log | 11.4 | done |
+| model series_48fc_seed1 | `(in build/records/model) vvp -n records_tb.vvp ... +seed=1 +charge=48.000000 +hits=10000` | build/records/model/series_48fc_seed1.log | 10.8 | done |
+| model series_edge_seed3 | `(in build/records/model) vvp -n records_tb.vvp ... +seed=3 +charge=48.379534 +hits=5000` | build/records/model/series_edge_seed3.log | 5.0 | done |
 
 ## Failures
 
