@@ -13,7 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import gates_spice  # noqa: E402
 import transfer  # noqa: E402
-from clockless import codes as clockless_codes  # noqa: E402
+from clockless import codes as clockless_codes, read_waveform  # noqa: E402
 from inl import GarbledInput  # noqa: E402
 from pedestal import read_count_lag  # noqa: E402
 
@@ -505,7 +505,7 @@ def main():
         code = clockless_codes(log, folder, read_count_lag())["hit"]
         energy_analog = figure(log, "energy_analog_j")
         energy_interface = figure(log, "energy_interface_j")
-        times, values = transfer_waveform(folder / "cmp.txt")
+        times, values = read_waveform(folder / "cmp.txt")
         cmp_start, cmp_edges = edges(times, values, vdd / 2)
         print(f"power: channel code {code}, comparator starts at {cmp_start} and changes "
               f"{len(cmp_edges)} times", flush=True)
@@ -580,11 +580,6 @@ def main():
     print(f"power_logic_mw = {logic_mw:.4f}")
     print(f"power_mw = {analog_mw + logic_mw:.4f}")
     return 0
-
-
-def transfer_waveform(path):
-    from clockless import read_waveform
-    return read_waveform(path)
 
 
 if __name__ == "__main__":
