@@ -123,7 +123,7 @@ The equivalent noise charge is an estimate from .noise, because the channel is c
 
 ## Power
 
-At 10^5 hits/s and tt the channel draws 0.92 mW, within the specification's 1.0 mW. The figures come from the power bench of the last whole `signoff run signoff/channel.toml` (the CSA extracted, the other blocks from the schematic, the controller as the flow's final netlist in the kit's cell SPICE).
+With one 48 fC hit every 10 us (10^5 hits/s) at tt the channel draws 0.92 mW, within the specification's 1.0 mW. The shaper's OTA draws more current while it recovers from a large pulse, so full-scale hits at 10^5 hits/s take the channel over 1.0 mW. The figures come from the power bench of the last whole `signoff run signoff/channel.toml` (the CSA extracted, the other blocks from the schematic, the controller as the flow's final netlist in the kit's cell SPICE).
 
 | Part | Supply | Power (mW) |
 |---|---|---|
