@@ -50,7 +50,7 @@ RSRV SRV IN 1Meg
 .control
 define loopgain(va, vb, i2) ((-va/vb) - (1 - i2)*(1 - va/vb))/(1 + (1 - i2)*(1 - va/vb))
 let vddv = @vdd[dc]
-set worst = 999
+set wr_singlescale
 
 * run both reset levels: electrons at 4/12 and holes at 7/12 of VDD
 foreach level 4 7
@@ -69,22 +69,14 @@ foreach level 4 7
   ac dec 20 1 1g
   alter ip acmag = 0
 
-  * reduce to crossover and margin
+  * hand the loop gain to tools/loop_margin.py
   let t = loopgain({$pv}.v(out), {$pv}.v(fb), i(vp))
   let mag = abs(t)
   let ph = 180/pi*cph(t)
-  meas ac fc_{$level}_hz when mag=1 fall=1
-  meas ac phase_{$level}_deg find ph at=fc_{$level}_hz
-  let pm = 180 + phase_{$level}_deg
   let t0 = db(mag[0])
-  echo "pm_{$level}_deg = $&pm"
   echo "gain_1hz_{$level}_db = $&t0"
-  set pmv = "$&pm"
-  if $pmv < $worst
-    set worst = $pmv
-  end
+  wrdata loop_level{$level}.txt mag ph
+  echo "loop level{$level} group pm_deg: file = loop_level{$level}.txt"
 end
-
-echo "pm_deg = $worst"
 .endc
 .end

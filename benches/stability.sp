@@ -76,12 +76,10 @@ BSRV SRV 0 V=v(fb)-v(ofs)
 RSRV SRV IN 10Meg
 
 .control
+set wr_singlescale
 * Tian's formula from the voltage run (va, vb) and the current run (i2)
 define loopgain(va, vb, i2) ((-va/vb) - (1 - i2)*(1 - va/vb))/(1 + (1 - i2)*(1 - va/vb))
 let vddv = @vdd[dc]
-set wcsa = 999
-set wrst = 999
-set wshp = 999
 
 foreach pol 0 1
   * set polarity levels and trim code (19 electrons, 13 holes)
@@ -173,17 +171,19 @@ foreach pol 0 1
       echo "csa_dc_gain_{$pn}_db = $&a0"
     end
 
-    * reduce each loop to crossover and margin
+    * hand each loop gain to tools/loop_margin.py
     foreach loop $loops
       if $loop = 1
         setplot $pci
         let t = loopgain({$pcv}.v(csaout), {$pcv}.v(fb), i(vp))
         set tag = csa{$sfx}
+        set group = csa{$sfx}_pm_deg
       end
       if $loop = 2
         setplot $pbi
         let t = loopgain({$pbv}.v(xshp.bufo), {$pbv}.v(xshp.bfb), i(v.xshp.vlpb_buf))
         set tag = shaper_buf
+        set group = shaper_pm_deg
         if $mode = 1
           set tag = shaper_clamp_reset_buf
         end
@@ -195,6 +195,7 @@ foreach pol 0 1
         setplot $poi
         let t = loopgain({$pov}.v(xshp.oao), {$pov}.v(shout), i(v.xshp.vlpb_ota))
         set tag = shaper_ota
+        set group = shaper_pm_deg
         if $mode = 1
           set tag = shaper_clamp_reset_ota
         end
@@ -204,34 +205,13 @@ foreach pol 0 1
       end
       let mag = abs(t)
       let ph = 180/pi*cph(t)
-      meas ac {$tag}_fc_{$pn}_hz when mag=1 fall=1
-      meas ac {$tag}_phase_{$pn}_deg find ph at={$tag}_fc_{$pn}_hz
-      let pm = 180 + {$tag}_phase_{$pn}_deg
       let t0 = db(mag[0])
-      echo "{$tag}_pm_{$pn}_deg = $&pm"
       echo "{$tag}_gain_1hz_{$pn}_db = $&t0"
-      set pmv = "$&pm"
-      if $loop = 1
-        if $mode = 0
-          if $pmv < $wcsa
-            set wcsa = $pmv
-          end
-        else
-          if $pmv < $wrst
-            set wrst = $pmv
-          end
-        end
-      else
-        if $pmv < $wshp
-          set wshp = $pmv
-        end
-      end
+      wrdata loop_{$tag}_{$pn}.txt mag ph
+      echo "loop {$tag}_{$pn} group {$group}: file = loop_{$tag}_{$pn}.txt"
     end
   end
 end
 
-echo "csa_pm_deg = $wcsa"
-echo "csa_reset_pm_deg = $wrst"
-echo "shaper_pm_deg = $wshp"
 .endc
 .end

@@ -30,7 +30,7 @@ CORNERS = [
 
 # bench, deck, post, figures to tabulate
 BENCHES = [
-    ("stability", "benches/stability.sp", None,
+    ("stability", "benches/stability.sp", "python3 tools/loop_margin.py",
      ["csa_pm_deg", "csa_reset_pm_deg", "shaper_pm_deg", "csa_dc_gain_e_db", "csa_dc_gain_h_db"]),
     ("convert", "benches/convert.sp", "python3 tools/clockless.py convert", ["code_elec", "code_hole", "code_error_lsb"]),
     ("convert240", "build/crossings/convert240.sp", "python3 tools/clockless.py convert",
