@@ -9,7 +9,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
 
-from idle import GarbledInput, band_rms, figures, read_runs, read_waveforms  # noqa: E402
+from idle import GarbledInput, band_rms, figures, read_runs  # noqa: E402
 
 
 def idle_chain(tone_v=1e-3, tone_hz=44e6, start=6.1e-6, stop=9.1e-6):
@@ -62,9 +62,9 @@ def test_garbled_and_missing_input(tmp_path):
         read_runs("idle a: from = 1e-6 file = a.txt\nidle a: from = 1e-6 file = a.txt\n")
     with pytest.raises(GarbledInput):
         read_runs("idle a: from = x file = a.txt\n")
-    (tmp_path / "two.txt").write_text(" 0.0 1.0\n 1.0 1.0\n")
+    (tmp_path / "two.txt").write_text("".join(f" {k}e-9 0.4\n" for k in range(100)))
     with pytest.raises(GarbledInput):
-        read_waveforms(tmp_path / "two.txt")
+        figures("idle elec: from = 1e-08 file = two.txt\n", tmp_path)
     times, values = idle_chain()
     with pytest.raises(GarbledInput):
         band_rms(times, values, 9.2e-6)

@@ -92,12 +92,16 @@ def test_garbled_and_missing_input(tmp_path):
         figures("loop a group g: file = gone.txt\n", tmp_path)
     with pytest.raises(GarbledInput):
         read_loops("loop a group g: file = a.txt\nloop a group g: file = b.txt\n")
-    (tmp_path / "bad.txt").write_text(" 1.0 2.0 0.0\n 2.0 nan 0.0\n")
-    with pytest.raises(GarbledInput):
-        read_loop_gain(tmp_path / "bad.txt")
-    (tmp_path / "short.txt").write_text(" 1.0 2.0\n")
+    rows = [(10.0 ** (k / 4), 1e3 / (1 + k), -k) for k in range(40)]
+    faults = {"nan.txt": (12, 1, float("nan")), "zero.txt": (12, 1, 0.0), "back.txt": (12, 0, rows[10][0])}
+    for name, (row, column, value) in faults.items():
+        changed = [list(point) for point in rows]
+        changed[row][column] = value
+        write(tmp_path / name, *zip(*changed))
+        with pytest.raises(GarbledInput):
+            read_loop_gain(tmp_path / name)
+    (tmp_path / "short.txt").write_text("".join(f" {f:.6e} {m:.6e}\n" for f, m, _ in rows))
     with pytest.raises(GarbledInput):
         read_loop_gain(tmp_path / "short.txt")
-    (tmp_path / "back.txt").write_text(" 2.0 2.0 0.0\n 1.0 1.0 0.0\n")
-    with pytest.raises(GarbledInput):
-        read_loop_gain(tmp_path / "back.txt")
+    write(tmp_path / "good.txt", *zip(*rows))
+    assert len(read_loop_gain(tmp_path / "good.txt")[0]) == 40

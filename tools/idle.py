@@ -1,22 +1,21 @@
 #!/usr/bin/env python3
 # High-frequency content of the idling chain
 
-import os
 import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
+from inl import GarbledInput
+from model import read_columns
+from post import run_post
+
 BAND_HZ = 20e6
 STEP_S = 0.25e-9
 NODES = ("csaout", "shout")
 
 RUN_LINE = re.compile(r"^idle (\w+): from = (\S+) file = (\S+)\s*$")
-
-
-class GarbledInput(ValueError):
-    pass
 
 
 def read_runs(text):
@@ -37,30 +36,6 @@ def read_runs(text):
             raise GarbledInput(f"idle {side} announced twice")
         runs[side] = (start, name)
     return runs
-
-
-def read_waveforms(path, columns=1 + len(NODES)):
-    """Time and node columns of a wrdata file."""
-    path = Path(path)
-    if not path.exists():
-        raise GarbledInput(f"{path} is missing")
-    rows = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        fields = line.split()
-        if not fields or not re.match(r"^[-+0-9.]", fields[0]):
-            continue
-        if len(fields) != columns:
-            raise GarbledInput(f"{path.name} line {number}: expected {columns} columns")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise GarbledInput(f"{path.name} line {number}: not a number") from None
-    data = np.array(rows)
-    if len(data) < 2:
-        raise GarbledInput(f"{path.name} holds fewer than two points")
-    if np.any(np.diff(data[:, 0]) < 0):
-        raise GarbledInput(f"{path.name}: time runs backwards")
-    return data[:, 0], data[:, 1:]
 
 
 def band_rms(times, values, start, band_hz=BAND_HZ, step=STEP_S):
@@ -101,31 +76,16 @@ def figures(text, folder):
         raise GarbledInput("the log announces no idle run")
     found = {}
     for side, (start, name) in runs.items():
-        times, columns = read_waveforms(Path(folder) / name)
-        for index, node in enumerate(NODES):
-            found[f"{node}_above_20mhz_{side}_uv"] = band_rms(times, columns[:, index], start) * 1e6
-        print(f"idle {side}: {len(times)} points from {start:.3g} s", flush=True)
+        data = read_columns(Path(folder) / name, 1 + len(NODES))
+        for index, node in enumerate(NODES, 1):
+            found[f"{node}_above_20mhz_{side}_uv"] = band_rms(data[:, 0], data[:, index], start) * 1e6
+        print(f"idle {side}: {len(data)} points from {start:.3g} s", flush=True)
     found["ringing_uv"] = max(found.values())
     return found
 
 
 def main():
-    if "SIGNOFF_DIR" not in os.environ:
-        print("error: SIGNOFF_DIR is not set; run this script as a bench's post")
-        return 1
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    log = folder / "run.log"
-    print(f"idle at {os.environ.get('SIGNOFF_CORNER', '?')}: reading {log}", flush=True)
-    try:
-        if not log.exists():
-            raise GarbledInput(f"{log} is missing")
-        found = figures(log.read_text(errors="replace"), folder)
-    except GarbledInput as error:
-        print(f"error: {error}")
-        return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.4g}")
-    return 0
+    return run_post("idle", figures)
 
 
 if __name__ == "__main__":

@@ -2,16 +2,17 @@
 # Phase margin of loop gains at every unity crossing
 
 import math
-import os
 import re
 import sys
 from pathlib import Path
 
+import numpy as np
+
+from inl import GarbledInput
+from model import read_columns
+from post import run_post
+
 LOOP_LINE = re.compile(r"^loop (\w+) group (\w+): file = (\S+)\s*$")
-
-
-class GarbledInput(ValueError):
-    pass
 
 
 def read_loops(text):
@@ -30,28 +31,10 @@ def read_loops(text):
 
 def read_loop_gain(path):
     """Frequency, magnitude and phase in degrees of a wrdata file."""
-    path = Path(path)
-    if not path.exists():
-        raise GarbledInput(f"{path} is missing")
-    rows = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        fields = line.split()
-        if not fields or not re.match(r"^[-+0-9.]", fields[0]):
-            continue
-        if len(fields) != 3:
-            raise GarbledInput(f"{path.name} line {number}: expected 3 columns")
-        try:
-            row = [float(field) for field in fields]
-        except ValueError:
-            raise GarbledInput(f"{path.name} line {number}: not a number") from None
-        if not all(math.isfinite(value) for value in row) or row[0] <= 0 or row[1] <= 0:
-            raise GarbledInput(f"{path.name} line {number}: frequency and magnitude must be positive")
-        if rows and row[0] <= rows[-1][0]:
-            raise GarbledInput(f"{path.name} line {number}: frequency does not rise")
-        rows.append(row)
-    if len(rows) < 2:
-        raise GarbledInput(f"{path.name} holds fewer than two points")
-    return tuple(list(column) for column in zip(*rows))
+    data = read_columns(path, 3)
+    if not np.all(np.isfinite(data)) or np.any(data[:, :2] <= 0) or np.any(np.diff(data[:, 0]) <= 0):
+        raise GarbledInput(f"{Path(path).name}: frequency and magnitude must be positive and frequency must rise")
+    return tuple(list(column) for column in data.T)
 
 
 def unwrap(phase):
@@ -104,22 +87,7 @@ def figures(text, folder):
 
 
 def main():
-    if "SIGNOFF_DIR" not in os.environ:
-        print("error: SIGNOFF_DIR is not set; run this script as a bench's post")
-        return 1
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    log = folder / "run.log"
-    print(f"loop margins at {os.environ.get('SIGNOFF_CORNER', '?')}: reading {log}", flush=True)
-    try:
-        if not log.exists():
-            raise GarbledInput(f"{log} is missing")
-        found = figures(log.read_text(errors="replace"), folder)
-    except GarbledInput as error:
-        print(f"error: {error}")
-        return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return run_post("loop margins", figures, digits=6)
 
 
 if __name__ == "__main__":
