@@ -9,7 +9,7 @@ XMP_PREF PB PB VDD VDD sg13_lv_pmos w=5u l=2u ad=1.7p as=1.7p pd=10.68u ps=10.68
 
 * Generate PMOS cascode gate
 XMN_CPS VCP IB VSS VSS sg13_lv_nmos w=1u l=2u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; 1 uA
-XMP_CPA CPM VCP VDD VDD sg13_lv_pmos w=1u l=3u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; triode, sets 0.1 to 0.15 V across the summing sources
+XMP_CPA CPM VCP VDD VDD sg13_lv_pmos w=1u l=6u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; triode, keeps the buffer's summing sources saturated at ss_cold
 XMP_CPB VCP VCP CPM VDD sg13_lv_pmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u ; density of the summing cascodes
 
 * Generate NMOS cascode gate
@@ -25,6 +25,15 @@ XMP_ABNS VABN PB VDD VDD sg13_lv_pmos w=1u l=2u ad=0.34p as=0.34p pd=2.68u ps=2.
 XMN_ABN2 VABN VABN ABNM VSS sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; replica of the floating NMOS
 XMN_ABN1 ABNM ABNM VSS VSS sg13_lv_nmos w=3u l=2u ad=1.02p as=1.02p pd=6.68u ps=6.68u ; 1/8 of the OTA's NMOS output device, same L
 
+* Generate the buffer's class-AB gate references
+* The buffer's output devices have L = 0.5 um, so they get replicas of their own.
+XMN_BRPS VABPB IB VSS VSS sg13_lv_nmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u ; 2 uA
+XMP_BRP1 BRPM BRPM VDD VDD sg13_lv_pmos w=2u l=0.5u ad=0.68p as=0.68p pd=4.68u ps=4.68u ; 1/8 of XMP_BO, 16 uA quiescent
+XMP_BRP2 VABPB VABPB BRPM VDD sg13_lv_pmos w=2u l=0.5u ad=0.68p as=0.68p pd=4.68u ps=4.68u ; half of the floating PMOS
+XMP_BRNS VABNB PB VDD VDD sg13_lv_pmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u ; 2 uA
+XMN_BRN2 VABNB VABNB BRNM VSS sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; half of the floating NMOS
+XMN_BRN1 BRNM BRNM VSS VSS sg13_lv_nmos w=0.75u l=0.5u ad=0.255p as=0.255p pd=2.18u ps=2.18u ; 1/8 of XMN_BO
+
 * Decouple bias lines
 * The cascode and class-AB gates are high-impedance nodes. Without these
 * capacitors their noise reaches OUT above the loop bandwidth.
@@ -32,6 +41,8 @@ XC_VCP VCP VDD cap_cmim w=36u l=36u
 XC_VCN VCN VSS cap_cmim w=36u l=36u
 XC_VABP VABP VDD cap_cmim w=36u l=36u
 XC_VABN VABN VSS cap_cmim w=36u l=36u
+XC_VABPB VABPB VDD cap_cmim w=36u l=36u
+XC_VABNB VABNB VSS cap_cmim w=36u l=36u
 XC_PB PB VDD cap_cmim w=36u l=36u
 XC_IB IB VSS cap_cmim w=36u l=36u
 
@@ -44,8 +55,11 @@ XMP_B1 BFN2 IN BTP VDD sg13_lv_pmos w=120u l=1u ng=12 ad=22.8p as=25.8p pd=124.6
 XMP_B2 BFN1 BFB BTP VDD sg13_lv_pmos w=120u l=1u ng=12 ad=22.8p as=25.8p pd=124.6u ps=145.2u ; matches XMP_B1
 
 * buffer summing circuit
-XMP_BS1 BFP1 PB VDD VDD sg13_lv_pmos w=15u l=2u ng=2 ad=2.85p as=5.1p pd=15.76u ps=31.36u ; 15 uA, 5 uA above the NMOS half tail
-XMP_BS2 BFP2 PB VDD VDD sg13_lv_pmos w=15u l=2u ng=2 ad=2.85p as=5.1p pd=15.76u ps=31.36u ; matches XMP_BS1
+* The cascodes carry what the summing sources leave over. Their source node
+* takes the compensation current, so its pole (gm over about 0.2 pF) must stay
+* far above the loop's crossover: 6 uA or more at ss_cold.
+XMP_BS1 BFP1 PB VDD VDD sg13_lv_pmos w=25u l=2u ng=2 ad=4.75p as=8.5p pd=25.76u ps=51.36u ; 25 uA, 15 uA above the NMOS half tail
+XMP_BS2 BFP2 PB VDD VDD sg13_lv_pmos w=25u l=2u ng=2 ad=4.75p as=8.5p pd=25.76u ps=51.36u ; matches XMP_BS1
 XMP_BC1 BLT VCP BFP1 VDD sg13_lv_pmos w=8u l=1u ad=2.72p as=2.72p pd=16.68u ps=16.68u ; L=1u keeps DIBL mismatch off the offset
 XMP_BC2 BGP VCP BFP2 VDD sg13_lv_pmos w=8u l=1u ad=2.72p as=2.72p pd=16.68u ps=16.68u ; matches XMP_BC1
 XMN_BS1 BFN1 BLB VSS VSS sg13_lv_nmos w=6u l=2u ad=2.04p as=2.04p pd=12.68u ps=12.68u ; mirror, carries 10 to 20 uA
@@ -54,10 +68,10 @@ XMN_BC1 BLB VCN BFN1 VSS sg13_lv_nmos w=12u l=1u ng=2 ad=2.28p as=4.08p pd=12.76
 XMN_BC2 BGN VCN BFN2 VSS sg13_lv_nmos w=12u l=1u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u ; matches XMN_BC1
 
 * buffer class-AB control
-XMP_BF BLB VABP BLT VDD sg13_lv_pmos w=6u l=0.5u ad=2.04p as=2.04p pd=12.68u ps=12.68u ; floating source, same as XMP_BAB
-XMN_BF BLT VABN BLB VSS sg13_lv_nmos w=3u l=0.5u ad=1.02p as=1.02p pd=6.68u ps=6.68u ; floating source, same as XMN_BAB
-XMP_BAB BGN VABP BGP VDD sg13_lv_pmos w=6u l=0.5u ad=2.04p as=2.04p pd=12.68u ps=12.68u ; 3x replica at 5 uA, about 20 uA quiescent
-XMN_BAB BGP VABN BGN VSS sg13_lv_nmos w=3u l=0.5u ad=1.02p as=1.02p pd=6.68u ps=6.68u ; 3x replica
+XMP_BF BLB VABPB BLT VDD sg13_lv_pmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u ; floating source, same as XMP_BAB
+XMN_BF BLT VABNB BLB VSS sg13_lv_nmos w=2u l=0.5u ad=0.68p as=0.68p pd=4.68u ps=4.68u ; floating source, same as XMN_BAB
+XMP_BAB BGN VABPB BGP VDD sg13_lv_pmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u ; 2x replica at 4 uA
+XMN_BAB BGP VABNB BGN VSS sg13_lv_nmos w=2u l=0.5u ad=0.68p as=0.68p pd=4.68u ps=4.68u ; 2x replica
 
 * buffer output stage
 XMP_BO BUFO BGP VDD VDD sg13_lv_pmos w=16u l=0.5u ng=2 ad=3.04p as=5.44p pd=16.76u ps=33.36u ; 150 uA at 0.8 V drive, ss_cold

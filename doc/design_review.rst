@@ -261,6 +261,25 @@ Review of the revised plan
    * - V5
      - 240 fC ends within 13 mV of the CSA's range at ss, 1.08 V, -20 C with cmim 10 % low.
      - costs margin
-     - Checked at that crossing in both polarities with the conversion bench at 240 fC: 240 and
-       231 codes, 8 and 17 LSB short of 248; listed in signoff/pending (crossing_full_scale).
+     - Checked at that crossing in both polarities with the conversion bench at 240 fC: 242 and
+       231 codes, 6 and 17 LSB short of 248; listed in signoff/pending (crossing_full_scale).
      - doc/crossings.md (convert240 at ss_cold_bcs)
+
+Findings on the built channel
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - B1
+     - At ss_cold, electrons, the shaper's buffer loop crossed unity again near 45 MHz; the idle
+       chain oscillated.
+     - blocks stability rows
+     - Margins read at every crossing; buffer cascodes at 6 uA or more, own class-AB references.
+     - stability bench; idle_ringing

@@ -38,6 +38,9 @@ BENCHES = [
     ("pedestal", "benches/pedestal.sp", "python3 tools/pedestal.py",
      ["pedestal_untrimmed_e", "pedestal_untrimmed_h", "trim_e", "trim_h", "pedestal_error_lsb"]),
     ("enc", "benches/enc.sp", "python3 tools/enc.py", ["enc_e"]),
+    ("idle", "benches/idle.sp", "python3 tools/idle.py",
+     ["csaout_above_20mhz_elec_uv", "shout_above_20mhz_elec_uv", "csaout_above_20mhz_hole_uv",
+      "shout_above_20mhz_hole_uv", "ringing_uv"]),
 ]
 
 FIGURE = re.compile(r"(?m)^([A-Za-z_]\w*) = (-?[0-9.eE+-]+)\s*$")
