@@ -2,8 +2,8 @@ Idle: the analog chain after the long reset, without a hit
 .include $ROOT/benches/analog_fixture.inc
 
 * The controller's outputs are replayed from power-up, as in
-* benches/convert.sp, and the chain then idles. The largest step is 0.5 ns:
-* at 5 ns Gear damps an oscillation near 44 MHz until it no longer shows.
+* benches/convert.sp, and the chain then idles. The largest step is 0.5 ns,
+* because steps of 5 ns damp a tone of tens of MHz until it no longer shows.
 * tools/idle.py takes what lies above 20 MHz at CSAOUT and SHOUT from
 * 1 us after the clamp opens.
 .param pol=0 t_rel=5.6u t_open=6.1u t_from={t_open + 1u} t_end={t_open + 3u}
