@@ -14,12 +14,12 @@ The edge of each code is halfway between the last charge below it and the first 
 
 | Polarity | Ramp end (fC) | Gain (codes/fC) | Code at 0 fC (nominal 8) | Overflow edge (fC) | Max DNL (LSB) | Max INL (LSB) | INL (% of 240) | Missing codes | Code reversals |
 |---|---|---|---|---|---|---|---|---|---|
-| electrons | 253 | 1.0100 | 11 | 243.15 | +0.071 (code 14) | +1.381 (code 10) | 0.575 | none | 0 |
-| holes | 262 | 0.9737 | 8 | 254.49 | +0.052 (code 237) | -1.451 (code 252) | 0.605 | none | 0 |
+| electrons | 253 | 1.0098 | 11 | 243.19 | +0.070 (code 14) | +1.416 (code 10) | 0.590 | none | 0 |
+| holes | 262 | 0.9745 | 8 | 254.25 | +0.052 (code 246) | -1.326 (code 252) | 0.553 | none | 0 |
 
-For electrons, the largest DNL is at codes 14 (+0.07), 16 (+0.07), 20 (+0.07), 12 (+0.07), 27 (+0.05), and no code is more than 0.5 LSB off its width. Over the codes whose edges lie above 0 fC, the largest INL is +1.280 LSB (code 12, 0.533 %).
+For electrons, the largest DNL is at codes 14 (+0.07), 16 (+0.07), 19 (+0.07), 10 (+0.07), 12 (+0.07), and no code is more than 0.5 LSB off its width. Over the codes whose edges lie above 0 fC, the largest INL is +1.296 LSB (code 12, 0.540 %).
 
-For holes, the largest DNL is at codes 237 (+0.05), 242 (+0.05), 245 (+0.05), 248 (+0.05), 184 (+0.03), and no code is more than 0.5 LSB off its width. Over the codes whose edges lie above 0 fC, the largest INL is -1.451 LSB (code 252, 0.605 %).
+For holes, the largest DNL is at codes 246 (+0.05), 184 (+0.03), 189 (+0.03), 193 (+0.03), 196 (+0.03), and no code is more than 0.5 LSB off its width. Over the codes whose edges lie above 0 fC, the largest INL is -1.326 LSB (code 252, 0.553 %).
 
 OVF is taken as one code above 255, because code 255 also reads out when the comparator trips on the count's last cycle. The bench's log gives the model's figures to five significant digits, so the ramp's model can differ in the last digit from the one that the bench itself ran with six.
 
@@ -53,19 +53,19 @@ The ENC is the enc bench's estimate from .noise (benches/enc.sp with tools/enc.p
 
 | Corner | Electrons (e-) | Holes (e-) | enc_e (e-) | Limit 200 e- |
 |---|---|---|---|---|
-| tt | 266 | 269 | 269 | missed |
-| ss_cold | 234 | 240 | 240 | missed |
-| ff_hot | 315 | 316 | 316 | missed |
+| tt | 268 | 270 | 270 | missed |
+| ss_cold | 235 | 242 | 242 | missed |
+| ff_hot | 319 | 320 | 320 | missed |
 
 The enc bench adds four terms in quadrature: the track-mode noise at the hold, the comparator's input noise, the rundown current's noise up to the threshold, and the charge that the clamp leaves on the shaper's coupling capacitor.
 
 | Term (e- rms) | tt elec | tt hole | ss_cold elec | ss_cold hole | ff_hot elec | ff_hot hole |
 |---|---|---|---|---|---|---|
-| track | 263.6 | 265.9 | 231.5 | 237.5 | 313.0 | 314.1 |
-| comparator | 29.9 | 32.5 | 27.2 | 31.8 | 32.2 | 33.4 |
-| rundown | 18.2 | 18.9 | 15.6 | 17.5 | 20.4 | 20.3 |
-| clamp | 3.1 | 3.2 | 1.6 | 0.1 | 1.7 | 1.9 |
-| total | 265.9 | 268.6 | 233.6 | 240.3 | 315.4 | 316.5 |
+| track | 265.5 | 267.3 | 233.0 | 239.2 | 316.5 | 317.1 |
+| comparator | 29.9 | 32.5 | 27.2 | 31.8 | 32.2 | 33.5 |
+| rundown | 18.2 | 18.9 | 15.5 | 17.5 | 20.4 | 20.3 |
+| clamp | 3.1 | 3.2 | 1.6 | 0.1 | 1.6 | 1.9 |
+| total | 267.8 | 269.9 | 235.1 | 242.0 | 318.8 | 319.5 |
 
 ![ENC at the three locked corners](enc_corners.png)
 
@@ -73,20 +73,20 @@ For the capacitance sweep, copies of benches/enc.sp with the strip capacitor (CS
 
 | Strip (pF) | Electrons (e-) | Holes (e-) | enc_e (e-) |
 |---|---|---|---|
-| 2 | 166 | 168 | 168 |
-| 5 | 198 | 201 | 201 |
-| 10 | 266 | 269 | 269 |
-| 15 | 342 | 345 | 345 |
-| 20 | 421 | 425 | 425 |
+| 2 | 169 | 170 | 170 |
+| 5 | 201 | 202 | 202 |
+| 10 | 268 | 270 | 270 |
+| 15 | 343 | 346 | 346 |
+| 20 | 422 | 426 | 426 |
 
-A straight line through the five points gives about 132 e- + 14.4 e-/pF. The limit applies at 10 pF.
-At 10 pF the copy gives 268.6 e-, and the enc bench itself 268.6 e-.
+A straight line through the five points gives about 134 e- + 14.3 e-/pF. The limit applies at 10 pF.
+At 10 pF the copy gives 269.9 e-, and the enc bench itself 269.9 e-.
 
 ![ENC against strip capacitance at tt](enc_cdet.png)
 
 ### Code spread of the model
 
-The model converted 20000 electron hits of 48 fC with enc_e set to the enc bench's 268.6 e- at tt, in runs with the fixed seeds 1 and 2. The model adds the noise to the charge of each hit, so it is 0.0430 fC rms at the input, or 0.0435 LSB with the ramp's gain (1 LSB = 1 fC = 6242 e-).
+The model converted 20000 electron hits of 48 fC with enc_e set to the enc bench's 269.9 e- at tt, in runs with the fixed seeds 1 and 2. The model adds the noise to the charge of each hit, so it is 0.0432 fC rms at the input, or 0.0437 LSB with the ramp's gain (1 LSB = 1 fC = 6242 e-).
 
 | Code | Hits | Share | Expected share |
 |---|---|---|---|
@@ -96,12 +96,12 @@ The model converted 20000 electron hits of 48 fC with enc_e set to the enc bench
 |---|---|---|
 | model series | 58.0000 | 0.0000 |
 | expected from the code edges and enc_e | 58.0000 | 0.0000 |
-| enc_e alone |  | 0.0435 |
-| enc_e with 1/sqrt(12) in quadrature |  | 0.2919 |
+| enc_e alone |  | 0.0437 |
+| enc_e with 1/sqrt(12) in quadrature |  | 0.2920 |
 
-Code rounding adds 1/sqrt(12) LSB in quadrature only when the charge is spread evenly over a code. Here the noise is far below one LSB, so the spread depends on where 48 fC sits in its code: the nearest edge (code 59, found with a 0.001 fC ramp) is -0.337 fC away, 7.8 times the noise. The expected row integrates a Gaussian of enc_e over the model's own code edges, and it is the one to compare with.
+Code rounding adds 1/sqrt(12) LSB in quadrature only when the charge is spread evenly over a code. Here the noise is far below one LSB, so the spread depends on where 48 fC sits in its code: the nearest edge (code 59, found with a 0.001 fC ramp) is -0.355 fC away, 8.2 times the noise. The expected row integrates a Gaussian of enc_e over the model's own code edges, and it is the one to compare with.
 
-Because the series at 48 fC says little about the noise itself, a second series of 5000 hits (seed 3) was run at 48.3795 fC, one enc_e above that edge. 0.8346 of its hits read code 59 or more (expected 0.8413), which puts the model's noise at 276 e- rms against the 269 e- that it was given.
+Because the series at 48 fC says little about the noise itself, a second series of 5000 hits (seed 3) was run at 48.3987 fC, one enc_e above that edge. 0.8342 of its hits read code 59 or more (expected 0.8413), which puts the model's noise at 278 e- rms against the 270 e- that it was given.
 
 ## Pulse at the hold
 
@@ -109,36 +109,36 @@ The front-end run repeats the transfer bench's front-end deck (the channel with 
 
 | Charge (fC) | Shaper peak (mV) | Shaper peak (ns) | Hold peak (mV) | Hold peak (ns) | Hold at the sample (mV) | Sample / hold peak |
 |---|---|---|---|---|---|---|
-| 48 | 76.4 | 641 | 60.7 | 1026 | 60.6 | 0.9993 |
-| 240 | 399.1 | 661 | 314.0 | 1046 | 313.3 | 0.9978 |
+| 48 | 76.3 | 641 | 60.6 | 1031 | 60.6 | 0.9991 |
+| 240 | 399.0 | 666 | 314.1 | 1046 | 313.2 | 0.9974 |
 
 ![Shaper and hold for 48 and 240 fC at tt](hold_pulse.png)
 
 ## Runs
 
-This invocation ran for 41 minutes with at most two simulations at once. Every run folder is under build/records.
+This invocation ran for 36 minutes with at most two simulations at once. Every run folder is under build/records.
 
 | Run | Command | Folder or log | Minutes | Status |
 |---|---|---|---|---|
-| transfer at tt | `signoff sim signoff/channel.toml transfer --corner tt -j 1 --out build/records/signoff` | build/records/signoff | 2.0 | done |
-| inl_holes at tt | `signoff sim signoff/channel.toml inl_holes --corner tt -j 1 --out build/records/holes` | build/records/holes | 2.3 | done |
-| front at tt | `signoff sim build/records/records.toml front --corner tt -j 1 --out build/records/front` | build/records/front | 0.5 | done |
-| enc at tt | `signoff sim signoff/channel.toml enc --corner tt -j 1 --out build/records/enc_tt` | build/records/enc_tt | 1.5 | done; row enc missed on the schematic, enc_stretch missed on the schematic |
-| enc_cdet_2p at tt | `signoff sim build/records/records.toml enc_cdet_2p --corner tt -j 1 --out build/records/enc_cdet_2p` | build/records/enc_cdet_2p | 1.6 | done |
-| enc at ss_cold | `signoff sim signoff/channel.toml enc --corner ss_cold -j 1 --out build/records/enc_ss_cold` | build/records/enc_ss_cold | 2.0 | done; row enc missed on the schematic, enc_stretch missed on the schematic |
-| enc at ff_hot | `signoff sim signoff/channel.toml enc --corner ff_hot -j 1 --out build/records/enc_ff_hot` | build/records/enc_ff_hot | 1.3 | done; row enc missed on the schematic, enc_stretch missed on the schematic |
-| model ramp_holes_0 | `(in build/records/model) vvp -n records_tb.vvp ... +enc_e=0 +seed=1 +charges=ramp_holes_0.txt` | build/records/model/ramp_holes_0.log | 8.4 | done |
-| model ramp_electrons_0 | `(in build/records/model) vvp -n records_tb.vvp ... +enc_e=0 +seed=1 +charges=ramp_electrons_0.txt` | build/records/model/ramp_electrons_0.log | 8.0 | done |
-| enc_cdet_5p at tt | `signoff sim build/records/records.toml enc_cdet_5p --corner tt -j 1 --out build/records/enc_cdet_5p` | build/records/enc_cdet_5p | 1.6 | done |
-| model ramp_electrons_1 | `(in build/records/model) vvp -n records_tb.vvp ... +enc_e=0 +seed=1 +charges=ramp_electrons_1.txt` | build/records/model/ramp_electrons_1.log | 8.0 | done |
-| enc_cdet_10p at tt | `signoff sim build/records/records.toml enc_cdet_10p --corner tt -j 1 --out build/records/enc_cdet_10p` | build/records/enc_cdet_10p | 1.4 | done |
-| enc_cdet_15p at tt | `signoff sim build/records/records.toml enc_cdet_15p --corner tt -j 1 --out build/records/enc_cdet_15p` | build/records/enc_cdet_15p | 1.5 | done |
+| transfer at tt | `signoff sim signoff/channel.toml transfer --corner tt -j 1 --out build/records/signoff` | build/records/signoff | 2.2 | done |
+| inl_holes at tt | `signoff sim signoff/channel.toml inl_holes --corner tt -j 1 --out build/records/holes` | build/records/holes | 2.2 | done |
+| front at tt | `signoff sim build/records/records.toml front --corner tt -j 1 --out build/records/front` | build/records/front | 0.4 | done |
+| enc at tt | `signoff sim signoff/channel.toml enc --corner tt -j 1 --out build/records/enc_tt` | build/records/enc_tt | 1.1 | done; row enc missed on the schematic, enc_stretch missed on the schematic |
+| model ramp_electrons_0 | `(in build/records/model) vvp -n records_tb.vvp ... +enc_e=0 +seed=1 +charges=ramp_electrons_0.txt` | build/records/model/ramp_electrons_0.log | 8.9 | done |
+| model ramp_electrons_1 | `(in build/records/model) vvp -n records_tb.vvp ... +enc_e=0 +seed=1 +charges=ramp_electrons_1.txt` | build/records/model/ramp_electrons_1.log | 9.0 | done |
+| model ramp_holes_0 | `(in build/records/model) vvp -n records_tb.vvp ... +enc_e=0 +seed=1 +charges=ramp_holes_0.txt` | build/records/model/ramp_holes_0.log | 8.2 | done |
 | model ramp_holes_1 | `(in build/records/model) vvp -n records_tb.vvp ... +enc_e=0 +seed=1 +charges=ramp_holes_1.txt` | build/records/model/ramp_holes_1.log | 8.1 | done |
+| enc_cdet_2p at tt | `signoff sim build/records/records.toml enc_cdet_2p --corner tt -j 1 --out build/records/enc_cdet_2p` | build/records/enc_cdet_2p | 1.2 | done |
 | model fine_48fc | `(in build/records/model) vvp -n records_tb.vvp ... +enc_e=0 +seed=1 +charges=fine_48fc.txt` | build/records/model/fine_48fc.log | 0.1 | done |
-| enc_cdet_20p at tt | `signoff sim build/records/records.toml enc_cdet_20p --corner tt -j 1 --out build/records/enc_cdet_20p` | build/records/enc_cdet_20p | 1.6 | done |
-| model series_48fc_seed2 | `(in build/records/model) vvp -n records_tb.vvp ... +seed=2 +charge=48.000000 +hits=10000` | build/records/model/series_48fc_seed2.log | 11.4 | done |
-| model series_48fc_seed1 | `(in build/records/model) vvp -n records_tb.vvp ... +seed=1 +charge=48.000000 +hits=10000` | build/records/model/series_48fc_seed1.log | 10.8 | done |
-| model series_edge_seed3 | `(in build/records/model) vvp -n records_tb.vvp ... +seed=3 +charge=48.379534 +hits=5000` | build/records/model/series_edge_seed3.log | 5.0 | done |
+| enc at ss_cold | `signoff sim signoff/channel.toml enc --corner ss_cold -j 1 --out build/records/enc_ss_cold` | build/records/enc_ss_cold | 1.2 | done; row enc missed on the schematic, enc_stretch missed on the schematic |
+| enc_cdet_5p at tt | `signoff sim build/records/records.toml enc_cdet_5p --corner tt -j 1 --out build/records/enc_cdet_5p` | build/records/enc_cdet_5p | 1.2 | done |
+| model series_48fc_seed2 | `(in build/records/model) vvp -n records_tb.vvp ... +seed=2 +charge=48.000000 +hits=10000` | build/records/model/series_48fc_seed2.log | 9.3 | done |
+| model series_48fc_seed1 | `(in build/records/model) vvp -n records_tb.vvp ... +seed=1 +charge=48.000000 +hits=10000` | build/records/model/series_48fc_seed1.log | 9.1 | done |
+| enc at ff_hot | `signoff sim signoff/channel.toml enc --corner ff_hot -j 1 --out build/records/enc_ff_hot` | build/records/enc_ff_hot | 1.0 | done; row enc missed on the schematic, enc_stretch missed on the schematic |
+| enc_cdet_10p at tt | `signoff sim build/records/records.toml enc_cdet_10p --corner tt -j 1 --out build/records/enc_cdet_10p` | build/records/enc_cdet_10p | 0.9 | done |
+| enc_cdet_15p at tt | `signoff sim build/records/records.toml enc_cdet_15p --corner tt -j 1 --out build/records/enc_cdet_15p` | build/records/enc_cdet_15p | 0.9 | done |
+| enc_cdet_20p at tt | `signoff sim build/records/records.toml enc_cdet_20p --corner tt -j 1 --out build/records/enc_cdet_20p` | build/records/enc_cdet_20p | 1.0 | done |
+| model series_edge_seed3 | `(in build/records/model) vvp -n records_tb.vvp ... +seed=3 +charge=48.398743 +hits=5000` | build/records/model/series_edge_seed3.log | 4.6 | done |
 
 ## Failures
 
