@@ -47,7 +47,7 @@ Each entry is a failure met while building the channel, with its cause and the f
 - **Clamped loop at 38 to 42 degrees.** In clamp mode the OTA drives Cd through the tie, which adds an output pole near the crossover. A 2 kohm nulling resistor in series with each Miller capacitor puts a zero on that pole, giving 54.5 degrees or more everywhere.
 - **Peak gain 10 % apart between polarities.** The peak gain follows the OTA's bandwidth in the shaping band, and the NMOS pair's side was faster. Its Miller capacitor of 14.4 pF brings the two to 0.979 and 1.008, with the peak 30 to 40 ns later.
 - **Holes compressed 5 % at 240 fC.** In hole mode the OTA's PMOS pair drives OGN, and OGP follows it only through the floating NMOS of the class-AB pair, a 1u/0.5u device, so a large rising output was slew-limited: 240 fC read 275 mV at the hold against 294 mV from five times the 48 fC swing. A 3u/0.5u floating NMOS brings 240 fC to within 1 % of linear, and the shaper loops' margins rose to 63 degrees or more.
-- **Buffer loop oscillating at 44 MHz, read as stable.** At ss_cold for electrons the chain oscillated while idle (1.1 mV rms at CSAOUT and 1.4 mV rms at SHOUT above 20 MHz, idle bench), and the buffer's loop gain crossed unity three times: at 6.1 MHz with 78 degrees, back up near 45 MHz and down at 59 MHz with -44 degrees. The stability bench measured only the first falling crossing, and the whole-channel benches' 5 ns steps damped the oscillation. The buffer's PMOS summing sources had 0.11 V across them against the 0.18 V they need at ss_cold, so each cascode carried only 1.5 uA. The cascodes' source nodes take the compensation current, and with 48 uS over about 0.2 pF their pole fell near 45 MHz. The output stage idled at 4.7 uA, because its class-AB references were replicas of the OTA's output devices (L = 2 um for the NMOS) and not of the buffer's own (L = 0.5 um). A 6 um triode device in the cascode-gate generator, 25 uA summing sources and class-AB references of the buffer's own give 6 to 10 uA in each cascode and 13 to 23 uA in the output stage. Every loop now crosses unity once at the locked corners, where the buffer's loop keeps 80 degrees or more (stability bench). At the crossings every loop keeps 53 degrees or more (doc/crossings.md). The idle bench reads 0.02 uV rms at ss_cold. The summing sources add noise, so the buffer's ENC term rose from 58 to 66 e- at tt. The benches now read the margin at every crossing (tools/loop_margin.py), and the idle bench runs at 0.5 ns steps.
+- **Buffer loop oscillating at 44 MHz, read as stable.** At ss_cold for electrons the chain oscillated while idle (1.1 mV rms at CSAOUT and 1.4 mV rms at SHOUT above 20 MHz, idle bench), and the buffer's loop gain crossed unity three times: at 6.1 MHz with 78 degrees, back up near 45 MHz and down at 59 MHz with -44 degrees. The stability bench measured only the first falling crossing, and the whole-channel benches' 5 ns steps damped the oscillation. The buffer's PMOS summing sources had 0.11 V across them against the 0.18 V they need at ss_cold, so each cascode carried only 1.5 uA. The cascodes' source nodes take the compensation current, and with 48 uS over about 0.2 pF their pole fell near 45 MHz. The output stage idled at 4.7 uA, because its class-AB references were replicas of the OTA's output devices (L = 2 um for the NMOS) and not of the buffer's own (L = 0.5 um). A 6 um triode device in the cascode-gate generator, 25 uA summing sources and class-AB references of the buffer's own give 6 to 10 uA in each cascode and 13 to 23 uA in the output stage. Every loop now crosses unity once at the locked corners, where the buffer's loop keeps 80 degrees or more (stability bench). At the crossings every loop keeps 53 degrees or more (doc/crossings.md). The idle bench reads 0.02 uV rms at ss_cold. The summing sources and the cascode-gate line add noise, so the buffer's ENC term rose from 58 to 66 e- at tt and the channel's ENC from 269, 240 and 316 e- to 270, 242 and 320 e- at tt, ss_cold and ff_hot (enc bench of the whole run). The channel's power at tt rose from 0.92 to 0.95 mW (power bench). The benches now read the margin at every crossing (tools/loop_margin.py), and the idle bench runs at 0.5 ns steps.
 
 ## Comparator and trim DAC
 
